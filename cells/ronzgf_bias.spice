@@ -1,0 +1,43 @@
+* ronzgf_bias: pio and nio gate lines from the PTAT reference
+.subckt ronzgf_bias VDD VSS IBIAS pio nio
+
+* reference diode
+* 4/4 lvt: 0.25 V at 1.5 nA
+xreference IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* pio line
+* Two unit diodes carry 3 nA so the 2 pF of gate load on the line settles in about 1 ms.
+xpdiode1 pio pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpdiode2 pio pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 4/4 lvt: two copies of the reference, 3 nA
+xsink1 sink_drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsink2 sink_drain IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* The cascode holds the sink drains at the reference diode voltage, because the lvt
+* output conductance would otherwise add about 18 % to Io.
+* 8/4 lvt: same current density as the stack that biases it, wire on source
+xsinkcascode pio cascode sink_drain VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 as=6.32 ad=2.32 ps=20.58 pd=16.58
+
+* nio line
+* unit copies of pio, 3 nA
+xsource1 source_drain pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsource2 source_drain pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 4/1 cascode on nio, on at power-up and near the diode's Vsd, wire on source
+xsourcecascode nio nio source_drain VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 as=5.16 ad=1.16 ps=12.58 pd=8.58
+* two unit diodes, 3 nA
+xndiode1 nio nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xndiode2 nio nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* cascode bias
+* This branch runs from IBIAS alone. A cascode gate taken from pio or nio would keep
+* both lines off after a supply ramp.
+* 1/4 lvt: about 0.4 nA, accuracy does not matter here
+xauxsink auxiliary IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 1/4 diode, wire on drain
+xauxdiode auxiliary auxiliary VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=4.29 ps=2.58 pd=6.58
+* 1/4 copy into the stack, wire on drain
+xauxsource cascode auxiliary VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=4.29 ps=2.58 pd=6.58
+* 1/4 lvt pair: cascode gate at two lvt Vgs, wire on the middle node
+xstackhigh cascode cascode stack VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xstacklow stack stack VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 as=0.29 ad=4.29 ps=2.58 pd=6.58
+
+.ends

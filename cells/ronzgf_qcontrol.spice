@@ -1,0 +1,54 @@
+* ronzgf_qcontrol Q control and test modes, iota is sourced into this cell
+.subckt ronzgf_qcontrol VDD VSS iota TEST QMAX iq_u iq_l pio nio
+
+* iota clamp
+* The diode can only sink current, so a negative OTA output leaves it off.
+Xiota iota iota VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xturn mirror iota VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xmirror mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+
+* IQ line u
+Xcopy_u copy_u mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xpass_u iq_u TEST copy_u VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ iota off in test mode
+Xfloor_u1 floor_u1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u2 floor_u2 pio floor_u1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u3 floor_u3 pio floor_u2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u4 floor_u4 pio floor_u3 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u5 floor_u5 pio floor_u4 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u6 floor_u6 pio floor_u5 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u7 floor_u pio floor_u6 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ seven in series give about Io/5, wire
+Xfloor_pass_u iq_u qone floor_u VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xunit_u unit_u pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ Io for Q=1, wire
+Xunit_pass_u iq_u qone_n unit_u VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xdiode_u iq_u iq_u VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the biquad sinks
+
+* IQ line l
+Xcopy_l copy_l mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xpass_l iq_l TEST copy_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ iota off in test mode
+Xfloor_l1 floor_l1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l2 floor_l2 pio floor_l1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l3 floor_l3 pio floor_l2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l4 floor_l4 pio floor_l3 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l5 floor_l5 pio floor_l4 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l6 floor_l6 pio floor_l5 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l7 floor_l pio floor_l6 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ seven in series give about Io/5, wire
+Xfloor_pass_l iq_l qone floor_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xunit_l unit_l pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ Io for Q=1, wire
+Xunit_pass_l iq_l qone_n unit_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xdiode_l iq_l iq_l VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the biquad sinks
+
+* logic pins, open reads 0
+Xpull_test TEST nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 1 nA
+Xpull_qmax QMAX nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* qone = TEST and not QMAX
+Xinv_p qmax_n QMAX VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xinv_n qmax_n QMAX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=4.1218 ps=1.42 pd=5.42 $ wire
+Xnand_p1 qone_n TEST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xnand_p2 qone_n qmax_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xnand_n1 qone_n TEST nand VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=4.1218 ps=1.42 pd=5.42 $ wire
+Xnand_n2 nand qmax_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=4.1218 ps=1.42 pd=5.42 $ wire
+Xone_p qone qone_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+Xone_n qone qone_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=4.1218 ps=1.42 pd=5.42 $ wire
+
+.ends ronzgf_qcontrol

@@ -1,5 +1,5 @@
 * ronzgf_bias: pio and nio gate lines from the PTAT reference
-.subckt ronzgf_bias VDD VSS IBIAS pio nio
+.subckt ronzgf_bias VDD VSS IBIAS pio nio ibsig ibdet
 
 * reference diode
 * 4/4 lvt: 0.25 V at 1.5 nA
@@ -39,5 +39,17 @@ xauxsource cascode auxiliary VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.2
 * 1/4 lvt pair: cascode gate at two lvt Vgs, wire on the middle node
 xstackhigh cascode cascode stack VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xstacklow stack stack VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 as=0.29 ad=4.29 ps=2.58 pd=6.58
+
+* splitter biases
+* Ratios come from whole unit devices, because a pfet 0.5/20 gave 0.56 nA
+* where W/L promised 0.15 nA.
+xsig1 ibsig pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=4.29 ps=2.58 pd=6.58
+xsig2 ibsig pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Io into ten nfet units, one unit takes Io/10 from a pfet mirror
+xdetsource detten pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=4.29 ps=2.58 pd=6.58
+xdetten detten detten VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdetone detmirror detten VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdetdiode detmirror detmirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=4.29 ps=2.58 pd=6.58
+xdetcopy ibdet detmirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=4.29 ps=2.58 pd=6.58
 
 .ends

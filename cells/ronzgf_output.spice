@@ -13,15 +13,22 @@ XDC1 vcm vcm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=5.16 ps=8.58
 * upper half, sourced into chan and det
 XOU nu bp_u VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XKU pu vcas nu VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* 10/4 mirror stays near weak inversion at 0.4 uA, 1/4 gives the 1/10 copy
-XPD pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=6.9 ps=20.58 pd=24.58
-XPO chan pu VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* ten 1/4 units stay near weak inversion at 0.4 uA, and one unit is the 1/10
+* copy, since a 1 wide pfet against a 10 wide one gave 1/1.6
+XPD pu pu VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=10 as=0.29 ad=0.69 ps=2.58 pd=2.98
+XPO chan pu VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=10 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPDT det pu VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * lower half, sunk from chan and det
 XOL nl bp_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XKL chan vcas nl VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* 0.42 is the narrowest lvt, about 1/10 of the 4 wide state device
-XODL ndl bp_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 as=0.12 ad=4.12 ps=1.42 pd=5.42
-XKDL det vcas ndl VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* The lower detector share is copied whole, divided by ten in a pfet mirror
+* and turned round in an nfet mirror, because no lvt narrower than the state
+* device divides it truly.
+XODL ndl bp_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XKDL pdl vcas ndl VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPDL pdl pdl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=10 as=0.29 ad=0.69 ps=2.58 pd=2.98
+XPDLT ndt pdl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
+XNDT ndt ndt VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNDC det ndt VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends

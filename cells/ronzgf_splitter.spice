@@ -1,19 +1,17 @@
 * ronzgf_splitter: geometric-mean splitter
-.subckt ronzgf_splitter VDD VSS in lu ll sum pio nio ibw=2 ibl=4
+.subckt ronzgf_splitter VDD VSS in ib lu ll sum pio nio
 
 * Iu*Il = Ib^2 and Iu - Il = Iin. The input pin is the drain of the upper
-* diode, so it sits at VGS(Iu). ibw/ibl size the Ib source from pio
-* (2/4 gives 3 nA, 0.5/20 about 0.15 nA).
+* diode, so it sits at VGS(Iu). Ib flows in at ib.
 
 * reference stack, 2*VGS(Ib)
-XPIB vref pio VDD VDD sky130_fd_pr__pfet_01v8 w={ibw} l={ibl} as={0.29*ibw} ad={0.29*ibw+4} ps={2*(ibw+0.29)} pd={2*(ibw+0.29)+4}
-XDR2 vref vref vmid vmid sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDR2 ib ib vmid vmid sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDR1 vmid vmid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=5.16 ps=8.58 pd=12.58
 
 * upper half
 XDU in in VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * Ml closes the loop and carries Il = Ib^2/Iu into the pin
-XML pl vref in in sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XML pl ib in in sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * lower half, Il mirrored into its own diode
 * 10/4 keeps the mirror near weak inversion at 0.4 uA

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by working
+concrete cases through it at the worst corner. Every finding was fixed in the
+architecture, and no limit was eased. The table keeps each failing case with
+the bench or run that now covers it. Findings 1 to 10 come from the first
+review of the architecture and finding 11 from a second reading of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 100 nA to 1 nA step at ss_cold with a 25 pF detector capacitor. The
+       log-domain integrator lets Ipd fall no faster than exp(-t/tau), so the
+       gain needs 24 to 26 ms to come within 1 dB.
+     - serious
+     - Release pole near 33 Hz at typical (I_LPF about 0.12 nA, 14.5 pF of
+       MIM), which is about 15 ms at ss_cold.
+     - agc_settle at every corner (agc_step bench)
+   * - 2
+     - A 50 pA to 5 nA step after a quiet spell. A 35 Hz attack lets the Q=5
+       filter ring up before the AGC acts, and the gain dips 4.4 dB under its
+       final value.
+     - serious
+     - The attack is about half as fast as the release. The excess of the
+       integrator's charging current over I_LPF is rectified and two thirds
+       of it are sunk from the capacitor, so there is no switch on that node.
+     - agc_overshoot, low-level step pair of the agc_step bench
+   * - 3
+     - Step windows of 20 ms, with the final value taken at the end of the
+       window, read 18.5 ms for a true 21.4 ms and count filter memory as
+       overshoot.
+     - serious
+     - 25 ms of settling, 60 ms a level, the final value is the mean of the
+       last 8 cycles, overshoot counts from 2 ms after the step, both step
+       pairs are run, and a level that has not settled fails.
+     - agc_step bench and measure/agc_step.py
+   * - 4
+     - An OTA biased near cut-off gives 2 to 3 nS at the knee and a loop gain
+       of 0.7, so either 50 pA gets 42 dB or 1 nA costs 1.23 uW.
+     - serious
+     - iota is the OTA's differential output, clamped at zero in the Q
+       control, so the steepest point sits at the knee.
+     - gain_50pa, gain_drop and power
+   * - 5
+     - THD read only at the maximum-Q centre frequency, where upstream
+       harmonics are filtered 1.6 to 6.5 times harder than at the Q=1.1
+       point the loop settles to at 200 nA.
+     - serious
+     - The thd bench runs at both test-mode centre frequencies and keeps the
+       larger figure.
+     - thd_200na over mismatch at every corner
+   * - 6
+     - Output transmission gates with IOUT near 1.0 V at ss_cold pass only a
+       few nA per square.
+     - serious
+     - IOUT and TP are held between 0.4 and 0.8 V, and the gates use an
+       nfet 8/0.5, which drops 3.9 mV at 0.5 uA at ss_cold.
+     - channel at 0.4 and 0.8 V, thd at both ends, testmux
+   * - 7
+     - A parasitic pole at an inner translinear node near 20 times w0 turns
+       Q=5 into Q=10, and AC analysis still returns a finite gain.
+     - serious
+     - Inner nodes are kept small, and a transient ringdown row and a
+       test-mode peak-gain row at maximum Q (56 dB within 3 dB) watch for it.
+       The inner-node capacitance still has to be read from the extracted
+       2P1Z biquad.
+     - ringdown and peak_qmax over mismatch at every corner, testmode
+   * - 8
+     - A 100 nA tone switched on at t = 0 with Q=5 rings up to 19 uA before
+       the loop reacts.
+     - minor
+     - Every tone ramps up over 5 ms, and a run whose gain drifts by more than
+       0.1 dB over the measured cycles fails.
+     - every closed-loop bench
+   * - 9
+     - A CPU budget of 40 minutes does not hold the closed-loop transients
+       with mismatch and fault reruns.
+     - minor
+     - Only the thd bench limits the time step. The others run on
+       truncation-error steps.
+     - CI wall time of ``make test``
+   * - 10
+     - A TEST, QMAX or TPSEL pin left floating near mid-rail makes its first
+       inverter draw microamps and leaves switches half on.
+     - minor
+     - Each logic input has a pull-down of about 1 nA, an nfet 1/8 current
+       sink biased from nio, so an open pin reads 0.
+     - channel bench with every logic input open (open_gain_db,
+       open_supply_ratio_pct)
+   * - 11
+     - The production tester reads the channel through TP, but only the
+       stretch row mux_gain used TP. A decoder that never closes the
+       TPSEL=10 gate, or a detector copy enabled with the wrong polarity for
+       TPSEL=01, passes every binding row.
+     - serious
+     - Binding project rows at every corner with a 3 nA tone: TPSEL=10
+       delivers the output to TP within 3 dB, TPSEL=01 delivers Ipd within
+       10%, and 00 and 11 leave TP off.
+     - testmux bench, rows tp10, tp01, tp00 and tp11

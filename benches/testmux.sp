@@ -13,7 +13,7 @@
 .include cells/ronzgf.spice
 
 .param vdd=1.8
-.param test=1 qmax=1 tpsel1=0 tpsel0=0 t10=1 t11=1 fc=3.7k amp=0 idc=0 hold=0.6 tphold=0.6
+.param test=1 qmax=1 tpsel1=0 tpsel0=0 t10=1 t11=2 t01=3 fc=3.7k amp=0 hold=0.6 tphold=0.6
 
 * supply and PTAT bias
 Vsupply vsupply 0 {vdd}
@@ -26,7 +26,6 @@ Cbias ibias 0 0.5p
 * Norton input, sensed at the pin
 Btone 0 innorton I={amp}*min(time/5m,1)*sin(2*pi*{fc}*time)
 Iac 0 innorton dc 0 ac 1
-Idc 0 innorton dc {idc}
 Rin innorton 0 1g
 Cin innorton 0 0.2p
 Vin innorton iin 0
@@ -44,8 +43,8 @@ Vtest ntest 0 {test*vdd}
 Rtest ntest test 1k
 Vqmax nqmax 0 {qmax*vdd}
 Rqmax nqmax qmax 1k
-* TPSEL steps from 00 to 10 at t10 and to 11 at t11, with 1 us edges
-Vtpsel1 ntpsel1 0 PWL(0 {tpsel1*vdd} {t10} {tpsel1*vdd} {t10+1u} {vdd})
+* TPSEL steps from 00 to 10 at t10, to 11 at t11 and to 01 at t01, with 1 us edges
+Vtpsel1 ntpsel1 0 PWL(0 {tpsel1*vdd} {t10} {tpsel1*vdd} {t10+1u} {vdd} {t01} {vdd} {t01+1u} 0)
 Rtpsel1 ntpsel1 tpsel1 1k
 Vtpsel0 ntpsel0 0 PWL(0 {tpsel0*vdd} {t11} {tpsel0*vdd} {t11+1u} {vdd})
 Rtpsel0 ntpsel0 tpsel0 1k
@@ -84,23 +83,10 @@ reset
 ac dec 200 1k 20k
 wrdata mux_tp_08.txt i(vin) i(vtp)
 
-* detector current on TP in test mode with 100 nA DC in
 alterparam tpsel1=0
-alterparam tpsel0=1
+alterparam tpsel0=0
 alterparam tphold=0.6
 alterparam hold=0.6
-alterparam qmax=0
-alterparam idc=100n
-reset
-op
-let iout = i(vout)
-let itp = i(vtp)
-echo "iout_a = $&iout" > mux_dc.txt
-echo "itp_a = $&itp" >> mux_dc.txt
-
-alterparam tpsel0=0
-alterparam qmax=1
-alterparam idc=0
 reset
 * test-mode centre frequency at maximum Q
 ac dec 200 1k 20k
@@ -123,27 +109,34 @@ let cf = real(frequency[at])*exp(bend*ln(real(frequency[at+1])/real(frequency[at
 set cf_qmax = "$&cf"
 echo "cf_qmax_hz = $cf_qmax" > cf.txt
 
-* closed loop at 3 nA rms, TPSEL 00 then 10 then 11
+* closed loop at 3 nA rms, TPSEL 00, 10, 11 then 01
 * A step of at most 1/32 cycle keeps the trapezoidal warping of the Q=5
 * resonance under 0.05 dB. Truncation error sets the step below that.
 let to10 = 25m + 8/$cf_qmax
 let to11 = to10 + 1m + 8/$cf_qmax
-let stop = to11 + 1m + 8/$cf_qmax
+let to01 = to11 + 1m + 8/$cf_qmax
+let stop = to01 + 1m + 8/$cf_qmax
 let step = 1/(32*$cf_qmax)
 set t10 = "$&to10"
 set t11 = "$&to11"
+set t01 = "$&to01"
 set tstop = "$&stop"
 set tstep = "$&step"
 echo "t10_s = $t10" >> cf.txt
 echo "t11_s = $t11" >> cf.txt
+echo "t01_s = $t01" >> cf.txt
 alterparam test=0
 alterparam qmax=0
 alterparam t10=$t10
 alterparam t11=$t11
+alterparam t01=$t01
 alterparam fc=$cf_qmax
 alterparam amp=4.2426n
 reset
+* The detector's own output device carries Ipd, and TP must carry its copy.
+save i(vin) i(vout) i(vtp) @m.x1.xlpf.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
 tran $tstep $tstop
-wrdata mux_tone.txt i(vin) i(vout) i(vtp)
+let ipd = @m.x1.xlpf.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata mux_tone.txt i(vin) i(vout) i(vtp) ipd
 .endc
 .end

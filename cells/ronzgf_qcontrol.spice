@@ -16,7 +16,10 @@ Xfloor_u3 floor_u3 pio floor_u2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4
 Xfloor_u4 floor_u4 pio floor_u3 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
 Xfloor_u5 floor_u5 pio floor_u4 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
 Xfloor_u6 floor_u6 pio floor_u5 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
-Xfloor_u7 floor_u pio floor_u6 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ seven in series give about Io/5, wire
+Xfloor_u7 floor_u7 pio floor_u6 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u8 floor_u8 pio floor_u7 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u9 floor_u9 pio floor_u8 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u10 floor_u pio floor_u9 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ ten in series give the floor for Q=5, wire
 Xfloor_pass_u iq_u qone floor_u VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xunit_u unit_u pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ Io for Q=1, wire
 Xunit_pass_u iq_u qone_n unit_u VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -31,7 +34,10 @@ Xfloor_l3 floor_l3 pio floor_l2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4
 Xfloor_l4 floor_l4 pio floor_l3 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
 Xfloor_l5 floor_l5 pio floor_l4 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
 Xfloor_l6 floor_l6 pio floor_l5 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
-Xfloor_l7 floor_l pio floor_l6 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ seven in series give about Io/5, wire
+Xfloor_l7 floor_l7 pio floor_l6 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l8 floor_l8 pio floor_l7 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l9 floor_l9 pio floor_l8 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l10 floor_l pio floor_l9 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ ten in series give the floor for Q=5, wire
 Xfloor_pass_l iq_l qone floor_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xunit_l unit_l pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ Io for Q=1, wire
 Xunit_pass_l iq_l qone_n unit_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

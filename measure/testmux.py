@@ -1,16 +1,10 @@
 """Test mux: the output through TP, the detector current on TP, and TP off."""
 
-import os
-
 import numpy as np
 
 from response import at, peak
-from tone import settled_gain, window
-from waves import main, read_table, read_values, value
-
-# detector splitter bias at 27 C, PTAT like IBIAS
-DETECTOR_BIAS = 0.15e-9
-DETECTOR_SCALE = 10
+from tone import amplitude, mean, settled_gain, window
+from waves import MeasureError, main, read_table, read_values, value
 
 
 def through_tp(hold):
@@ -19,29 +13,38 @@ def through_tp(hold):
     return 20 * np.log10(at(through.scale, through["i(vtp)"] / through["i(vin)"], centre)) - gain_db
 
 
-def detector_error_pct(output, test_pin, celsius):
-    """TP against the rectified sum that a DC output current gives in the detector splitter."""
-    bias = DETECTOR_BIAS * (celsius + 273.15) / 300.15
-    expected = np.hypot(output / DETECTOR_SCALE, 2 * bias)
-    return 100 * (abs(test_pin) - expected) / expected
+def off_na(time, test_pin, frequency, start, stop):
+    """What reaches TP while it is off: its mean or the tone on it, whichever is larger, in nA."""
+    cycles = int((stop - start) * frequency)
+    if cycles < 1:
+        raise MeasureError(f"the window {start * 1e3:.4g} to {stop * 1e3:.4g} ms holds no whole cycle")
+    begin = stop - cycles / frequency
+    return 1e9 * max(abs(mean(time, test_pin, begin, stop)), amplitude(time, test_pin, frequency, begin, cycles))
+
+
+def detector_error_pct(test_pin, detector):
+    """TP against the detector's own output current, both averaged over the same cycles."""
+    if detector == 0:
+        raise MeasureError("the detector output carries no current")
+    return 100 * (abs(test_pin) - abs(detector)) / abs(detector)
 
 
 def figures():
     found = {"error_db": max(abs(through_tp("04")), abs(through_tp("08")))}
 
     times, table = read_values("cf.txt"), read_table("mux_tone.txt")
-    frequency, t10, t11 = (value(times, key, "cf.txt") for key in ("cf_qmax_hz", "t10_s", "t11_s"))
+    frequency, t10, t11, t01 = (value(times, key, "cf.txt") for key in ("cf_qmax_hz", "t10_s", "t11_s", "t01_s"))
     time, source, test_pin = table.scale, table["i(vin)"], table["i(vtp)"]
     direct = settled_gain(time, source, table["i(vout)"], frequency, label="TPSEL=00", end=t10)
     through = settled_gain(time, source, test_pin, frequency, label="TPSEL=10", end=t11)
     found["tp10_error_db"] = through - direct
-    found["tp00_na"] = 1e9 * abs(window(time, test_pin, t10 - 8 / frequency, t10)).max()
-    found["tp11_na"] = 1e9 * abs(window(time, test_pin, t11 + 1e-3, time[-1])).max()
+    found["tp00_na"] = off_na(time, test_pin, frequency, t10 - 1e-4 - 8 / frequency, t10 - 1e-4)
+    found["tp11_na"] = off_na(time, test_pin, frequency, t11 + 1e-3, t01 - 1e-4)
     found["tp10_iout_na"] = 1e9 * abs(window(time, table["i(vout)"], t10 + 1e-3, t11)).max()
 
-    dc = read_values("mux_dc.txt")
-    celsius = float(os.environ.get("SIGNOFF_TEMP") or 27)
-    found["tp01_error_pct"] = detector_error_pct(value(dc, "iout_a", "mux_dc.txt"), value(dc, "itp_a", "mux_dc.txt"), celsius)
+    start, stop = time[-1] - 8 / frequency, time[-1]
+    found["tp01_error_pct"] = detector_error_pct(mean(time, test_pin, start, stop), mean(time, table["ipd"], start, stop))
+    found["tp01_na"] = 1e9 * abs(mean(time, test_pin, start, stop))
     return found
 
 

@@ -216,10 +216,20 @@ def test_ringdown(folder):
 
 
 def test_detector_reading():
-    expected = np.hypot(1.0, 0.3) * 1e-9
-    assert testmux.detector_error_pct(10e-9, expected, 27) == pytest.approx(0, abs=1e-9)
-    assert testmux.detector_error_pct(-10e-9, -1.1 * expected, 27) == pytest.approx(10, abs=1e-9)
-    assert testmux.detector_error_pct(10e-9, 0.5 * expected, 27) == pytest.approx(-50, abs=1e-9)
+    assert testmux.detector_error_pct(1.1e-9, 1e-9) == pytest.approx(10, abs=1e-9)
+    assert testmux.detector_error_pct(-0.5e-9, 1e-9) == pytest.approx(-50, abs=1e-9)
+    assert testmux.detector_error_pct(1e-9, -2e-9) == pytest.approx(-50, abs=1e-9)
+    with pytest.raises(testmux.MeasureError):
+        testmux.detector_error_pct(1e-9, 0)
+
+
+def test_off_reading():
+    time = np.linspace(0, 8 / QMAX, 8001)
+    tone = 2e-12 * np.sin(2 * np.pi * QMAX * time)
+    assert testmux.off_na(time, tone + 1e-12, QMAX, 0, 8 / QMAX) == pytest.approx(0.002, rel=1e-3)
+    assert testmux.off_na(time, tone - 5e-12, QMAX, 0, 8 / QMAX) == pytest.approx(0.005, rel=1e-3)
+    with pytest.raises(testmux.MeasureError):
+        testmux.off_na(time, tone, QMAX, 0, 0.5 / QMAX)
 
 
 def test_testmux(folder):
@@ -230,15 +240,18 @@ def test_testmux(folder):
         write(folder / f"mux_tp_{hold}.txt", {"frequency": frequency, "i(vin)": one, "i(vtp)": loss * ozgf(frequency, 5.0)})
     t10 = 25e-3 + 8 / QMAX
     t11 = t10 + 1e-3 + 8 / QMAX
-    (folder / "cf.txt").write_text(f"cf_qmax_hz = {QMAX}\nt10_s = {t10}\nt11_s = {t11}\n")
-    time, source, output = closed_loop(QMAX, 3e-9, 22.0, stop=t11 + 1e-3 + 8 / QMAX)
+    t01 = t11 + 1e-3 + 8 / QMAX
+    (folder / "cf.txt").write_text(f"cf_qmax_hz = {QMAX}\nt10_s = {t10}\nt11_s = {t11}\nt01_s = {t01}\n")
+    time, source, output = closed_loop(QMAX, 3e-9, 22.0, stop=t01 + 1e-3 + 8 / QMAX)
     steered = (time > t10) & (time < t11)
+    detector = -0.8e-9 * np.ones_like(time)
+    test_pin = np.where(steered, 0.95 * output, np.where(time < t10, 3e-12, np.where(time < t01, -5e-12, 0.88e-9)))
     write(folder / "mux_tone.txt", {"time": time, "i(vin)": source, "i(vout)": np.where(time < t10, output, 2e-12),
-                                    "i(vtp)": np.where(steered, 0.95 * output, np.where(time < t10, 3e-12, -5e-12))})
-    (folder / "mux_dc.txt").write_text(f"iout_a = 1e-8\nitp_a = {1.05 * np.hypot(1, 0.3) * 1e-9}\n")
+                                    "i(vtp)": test_pin, "ipd": detector})
     found = testmux.figures()
     assert found["error_db"] == pytest.approx(-20 * np.log10(0.9), abs=0.01)
     assert found["tp10_error_db"] == pytest.approx(20 * np.log10(0.95), abs=0.01)
-    assert found["tp00_na"] == pytest.approx(0.003, rel=1e-6)
-    assert found["tp11_na"] == pytest.approx(0.005, rel=1e-6)
-    assert found["tp01_error_pct"] == pytest.approx(5, abs=1e-6)
+    assert found["tp00_na"] == pytest.approx(0.003, rel=1e-3)
+    assert found["tp11_na"] == pytest.approx(0.005, rel=1e-3)
+    assert found["tp01_error_pct"] == pytest.approx(10, abs=1e-3)
+

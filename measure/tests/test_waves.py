@@ -73,7 +73,7 @@ def test_script_without_files_fails(tmp_path, script):
 @pytest.mark.parametrize("script", SCRIPTS)
 def test_script_with_garbled_files_fails(tmp_path, script):
     for name in ["cf.txt", "mux_dc.txt"]:
-        (tmp_path / name).write_text("cf_qmax_hz = 3700\ncf_q1_hz = 3000\nt10_s = 0.03\nt11_s = 0.035\niout_a = 1e-8\nitp_a = 1e-9\n")
+        (tmp_path / name).write_text("cf_qmax_hz = 3700\ncf_q1_hz = 3000\nt10_s = 0.03\nt11_s = 0.035\niout_a = 1e-8\nitp_a = 1e-9\nquiet_itp_a = 3e-10\n")
     for name in ["testmode_q1", "testmode_qmax", "gain_50pa", "gain_100pa", "gain_100na_qmax", "gain_100na_q1", "thd_q1",
                  "thd_qmax", "psr_input", "psr_supply", "agc_step", "ringdown", "power", "channel_04", "channel_08",
                  "channel_open", "startup", "noise_ac", "noise_spectrum", "mux_direct_04", "mux_tp_04", "mux_direct_08",

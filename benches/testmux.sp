@@ -109,10 +109,12 @@ let cf = real(frequency[at])*exp(bend*ln(real(frequency[at+1])/real(frequency[at
 set cf_qmax = "$&cf"
 echo "cf_qmax_hz = $cf_qmax" > cf.txt
 
-* closed loop at 3 nA rms, TPSEL 00, 10, 11 then 01
+* closed loop at 3 nA rms, TPSEL 00, 10, 11 then 01. The loop gets 40 ms
+* rather than 25 ms, because the TPSEL=10 reading follows the 00 one and both
+* must hold within 0.1 dB.
 * A step of at most 1/32 cycle keeps the trapezoidal warping of the Q=5
 * resonance under 0.05 dB. Truncation error sets the step below that.
-let to10 = 25m + 8/$cf_qmax
+let to10 = 40m + 8/$cf_qmax
 let to11 = to10 + 1m + 8/$cf_qmax
 let to01 = to11 + 1m + 8/$cf_qmax
 let stop = to01 + 1m + 8/$cf_qmax

@@ -25,11 +25,31 @@ IIN ----->| splitter |==>| LP 1 |==>| LP 2 |==>| LP 3 |==>|  2P1Z  |==>| output 
  TPSEL[1:0] ----------------------------------------------------+-----------------------+
 ```
 
-Between filter sections the two halves travel as log-domain voltages, the
-gate voltage of a state plus one VGS(Io), which is exactly what a current fed
-into a diode would give, without the mirror.
+## How the filter works
 
-## Using it
+Each biquad half holds two states on MIM capacitors. A state current is
+x = Is exp(V/(n VT)) of its capacitor node, read by lvt devices whose source
+is at VSS. A capacitor node is charged by lvt devices whose source is that
+node, so each charging current is Io u/x, and it is discharged by IQ and by a
+copy of the other half's matching state. That realises the Class-AB state
+equations of "A Biomimetic, 4.5 uW, 120+dB, Log-domain Cochlea Channel with
+AGC" (section V.A), with w0 = Io/(n C VT) and Q = Io/IQ.
+
+A charging gate needs VGS(x) + VGS(Io). We copy each state through a pfet
+mirror into a diode at VSS and stack a VGS(Io) level diode on that copy, so no
+bias current ever returns through a capacitor node. Devices that run at a
+high VDS are cascoded from fixed biases so that DIBL does not follow the
+supply. Between filter sections the halves travel as these level-shifted
+voltages, which is exactly what a current fed into a diode would give,
+without the mirror. Translinear devices whose source is not at VSS sit in
+their own p-well with body tied to source.
+
+The input splitter is a geometric-mean splitter (section V.B of the same
+paper), Iu Il = Ib^2 with Iu - Il = Iin. The AGC copies a tenth of the output
+into a second splitter with Ib = 0.15 nA, so its rectified sum never falls
+below about 0.3 nA and the gain is bounded at Q = 5 with no signal.
+
+## Pins
 
 | Pin | Direction | Function |
 |---|---|---|

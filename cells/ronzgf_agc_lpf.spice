@@ -52,7 +52,14 @@ Xhalf1 cap excess VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.5
 Xhalf2 cap excess VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * outputs, matched to M1
-Xm4 ipd gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* The output device is cascoded down to about 0.5 V, near the test pin's
+* level, because the lvt unit gains about 25% a volt and the test copy
+* otherwise read 12% low at ff_hot.
+Xcasb casb pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xcasb2 casb casb casm casm sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xcasb1 casm casm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xm4 ipdlow gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=4.1218 ps=1.42 pd=5.42 $ wire
+Xm4c ipd casb ipdlow VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xm5 test gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=4.1218 ps=1.42 pd=5.42 $ test copy, wire
 Xtp tp tp_en test VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long enough to stay off at 70 C
 

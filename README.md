@@ -65,6 +65,75 @@ below about 0.3 nA and the gain is bounded at Q = 5 with no signal.
 Every logic input has an internal pull-down of about 1 nA, so a pin left open
 reads 0, which is normal operation with TP off.
 
+## Design values
+
+The first cut at 27 C and the typical corner. Each figure names the run that
+gave it. `signoff sim signoff/ronzgf.toml BENCH --corner tt` repeats a run.
+
+| Quantity | Value | Source |
+|---|---|---|
+| Io | 1.5 nA, PTAT, one pio unit (pfet 1/4) | IBIAS, mirrored in ronzgf_bias |
+| C per integrating node | 1.44 pF MIM (26.7 x 26.7 um) plus device and wire load | ngspice AC of one sky130_fd_pr__cap_mim_m3_1 at tt |
+| IZ | Io/10, a 0.8/10 charging device against 3.3/4 | device ratio |
+| CF at Q=1 | 2.81 kHz | testmode bench, cf_q1_khz |
+| Qmax | 5: test-mode peak 56.5 dB at 3.43 kHz, IQ floor about 0.2 nA | testmode bench, peak_qmax_db |
+| Qmin | about 0.87: closed-loop gain -1.1 dB at 100 nA | agc_gain bench, gain_100na_db |
+| Detector pole | 32.2 Hz releasing (4.94 ms), 18.3 Hz attacking (8.69 ms) | detector bench |
+| C_LPF | 14.5 pF MIM, I_LPF about 0.12 nA | ronzgf_agc_lpf |
+
+Quiescent supply current of each block, closed loop with no signal, from the
+quiescent bench at tt:
+
+| Block | Current |
+|---|---|
+| ronzgf_bias (IBIAS not counted) | 11.6 nA |
+| ronzgf_splitter, input | 9.6 nA |
+| three ronzgf_biquad_lp | 102.1 nA |
+| ronzgf_biquad_2p1z | 33.8 nA |
+| ronzgf_output | 10.5 nA |
+| detector splitter and AGC chain | 10.9 nA |
+| ronzgf_qcontrol | 0.46 nA |
+| ronzgf_testmux | 0.02 nA |
+| total from VDD | 179 nA (0.32 uW) |
+
+## Results
+
+Every row of signoff/ronzgf.toml, from one `signoff run signoff/ronzgf.toml`
+of commit 3302582, whose verdict was SIGNOFF OPEN with 17 of 20 rows met.
+Every figure is from the schematic, with estimated wire loads and no
+extracted layout. A range is the spread over the fixed-seed mismatch samples
+of that corner. Rows marked pending stand in signoff/pending with their
+reasons.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| cf_q1, test mode at Q=1 | 2.2 to 3.8 kHz | 2.81 | 2.40 | 2.89 | met |
+| gain_50pa | at least 40 dB | 44.1 | 43.4 | 44.4 | met |
+| gain_drop, 100 pA to 100 nA | at least 30 dB | 41.1 | 40.9 | 37.8 | met |
+| thd_200na | at most 5% | 5.28 to 15.0 | 6.19 to 14.1 | 18.1, four runs unsettled | pending |
+| psr, 20 samples | at most 10 pA | 0.32 to 4.17 | 0.20 to 4.31 | 0.51 to 3.81 | met |
+| agc_settle | at most 20 ms | 9.9 | 11.4 | 11.6 | met |
+| power, 1 nA input | at most 1.2 uW | 0.588 | | | met |
+| model_gain | at most 2 dB | | | | pending, no model yet |
+| function_tt, 3 nA | 10 to 50 dB | 18.3 | | | met |
+| function, 3 nA | 10 to 50 dB | 18.3 | 17.5 | 21.1 | met |
+| agc_overshoot | at most 2 dB | 0.02 | 0.03 | 0.06 | met |
+| startup | at most 20 ms | 10.2 | 10.7 | 17.9 | met |
+| ringdown, 5 samples | at most 1 nA | 0.004 to 0.13 | 0.0004 to 0.009 | 0.0001 to 0.012 | met |
+| noise (stretch) | at most 10 pA | 6.5 | 5.9 | 9.0 | met |
+| mux_gain (stretch) | at most 0.5 dB | 7e-6 | 4e-6 | 1.2e-5 | met |
+| peak_qmax (project), 5 samples | 53 to 59 dB | 49.8 to 56.3 | 47.7 to 54.0 | 47.0 to 51.5 | pending |
+| open_pins (project) | 10 to 50 dB | 18.3 | 17.5 | 21.1 | met |
+| open_pins_supply (project) | 90 to 110% | 100 | 100 | 100 | met |
+| tp10 (project) | -3 to 3 dB | -0.006 | -0.005 | 0.014 | met |
+| tp01 (project) | -10 to 10% | 5.7 | 5.1 | 6.4 | met |
+| tp00 (project) | at most 0.05 nA | 0.0012 | 0.0008 | 0.0010 | met |
+| tp11 (project) | at most 0.05 nA | 0.0011 | 0.0008 | 0.0014 | met |
+
+The nominal test-mode peak at maximum Q reads 56.5, 54.4 and 52.3 dB at tt,
+ss_cold and ff_hot. The planted bias fault (a third reference copy in
+ronzgf_bias) moves cf_q1 to 4.23 kHz at tt and is caught.
+
 ## Tester procedure
 
 The closed loop hides the tuning, so the tester opens it. With TEST=1 and
@@ -85,3 +154,18 @@ signoff/, then prints signoff/pending.
 and with mismatch, holds each figure to its limit and prints a verdict. Only
 a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that all
 that failed is on the pending list, which `make test` prints.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit a block, and the top cell `ronzgf` that wires them |
+| benches/ | one plain ngspice deck a bench, each including the top cell |
+| measure/ | the Python measurements (peak gain, Q10, THD, settling) and their tests |
+| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
+| doc/ | design review table and design failure notes |
+
+The measurements need Python 3 with numpy, and their tests need pytest. Both
+come from PyPI, and `.ci/run` installs them in a throw-away virtual
+environment.

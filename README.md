@@ -46,8 +46,9 @@ their own p-well with body tied to source.
 
 The input splitter is a geometric-mean splitter (section V.B of the same
 paper), Iu Il = Ib^2 with Iu - Il = Iin. The AGC copies a tenth of the output
-into a second splitter with Ib = 0.15 nA, so its rectified sum never falls
-below about 0.3 nA and the gain is bounded at Q = 5 with no signal.
+into a second splitter biased at Io/10, so its rectified sum never falls
+below a floor (0.6 nA at tt, where Ib reads 0.30 nA because of DIBL in the
+loop device) and the gain is bounded at Q = 5 with no signal.
 
 ## Pins
 

@@ -1,10 +1,15 @@
 # ronzgf
 
+SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := signoff/crossings/ronzgf_crossings.toml
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ff_rc_high ss_rc_low
+CROSSING_BENCHES := testmode detector testmux power
+MISMATCH := signoff/mismatch/ronzgf_mismatch.toml
 
-.PHONY: sim test pytest signoff pending tools
+.PHONY: sim test pytest signoff pending tools crossings mismatch-gain
 
 tools:
 	@for tool in ngspice $(SIGNOFF) $(PYTHON); do \
@@ -21,11 +26,17 @@ sim: tools
 pytest: tools
 	$(PYTHON) -m pytest -q measure/tests
 
+# times runs in this shell, not in a pipe, because a subshell has no children
+# of its own to count. They cover signoff and every simulator it waited for.
 signoff: tools
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	done; \
+	record=$$(mktemp); times > $$record; \
+	tail -n 1 $$record | tr 'ms' '  ' | \
+	  awk '{ printf "== signoff CPU time: %.1f minutes (user %.1f, sys %.1f)\n", $$1 + $$2/60 + $$3 + $$4/60, $$1 + $$2/60, $$3 + $$4/60 }'; \
+	rm -f $$record; exit $$status
 
 pending:
 	@test -f signoff/pending || { echo "make: signoff/pending missing" >&2; exit 1; }
@@ -35,3 +46,16 @@ pending:
 test: pytest
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+crossings: tools
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner -j 2 || status=1; \
+	  done; \
+	done; exit $$status
+
+# outside CI: the closed-loop 50 pA gain over the fixed-seed mismatch samples at tt
+mismatch-gain: tools
+	$(SIGNOFF) sim $(MISMATCH) agc_gain --corner tt --samples 5 -j 2

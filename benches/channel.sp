@@ -1,84 +1,14 @@
 * ronzgf closed-loop channel at 3 nA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include cells/ronzgf_bias.spice
-.include cells/ronzgf_splitter.spice
-.include cells/ronzgf_biquad_lp.spice
-.include cells/ronzgf_biquad_2p1z.spice
-.include cells/ronzgf_output.spice
-.include cells/ronzgf_agc_lpf.spice
-.include cells/ronzgf_ecell.spice
-.include cells/ronzgf_ota.spice
-.include cells/ronzgf_qcontrol.spice
-.include cells/ronzgf_testmux.spice
-.include cells/ronzgf.spice
+.include benches/harness.inc
+.param fc=3.7k amp=0
 
-.param vdd=1.8
-.param test=1 qmax=1 fc=3.7k amp=0 hold=0.6 open=0 rlogic=1k
-
-* supply and PTAT bias
-Vsupply vsupply 0 {vdd}
-Rsupply vsupply vdd 10
-Bbias 0 nbias I=1.5n*(temper+273.15)/300.15
-Vbias nbias ibias 0
-Rbias ibias 0 10g
-Cbias ibias 0 0.5p
-
-* Norton input, sensed at the pin
 Btone 0 innorton I={amp}*min(time/5m,1)*sin(2*pi*{fc}*time)
 Iac 0 innorton dc 0 ac 1
-Rin innorton 0 1g
-Cin innorton 0 0.2p
-Vin innorton iin 0
 
-* output and test pin holds
-Vout vout 0 {hold}
-Rout iout vout 10k
-Cout iout 0 1p
-Vtp vtp 0 0.6
-Rtp tp vtp 10k
-Ctp tp 0 1p
-
-* logic inputs
-* An open pin is a 1 TOhm leak to mid-supply, which only the pull-down inside can hold low.
-Vtest ntest 0 {test*vdd+open*vdd/2}
-Rtest ntest test {rlogic}
-Vqmax nqmax 0 {qmax*vdd+open*vdd/2}
-Rqmax nqmax qmax {rlogic}
-Vtpsel1 ntpsel1 0 {open*vdd/2}
-Rtpsel1 ntpsel1 tpsel1 {rlogic}
-Vtpsel0 ntpsel0 0 {open*vdd/2}
-Rtpsel0 ntpsel0 tpsel0 {rlogic}
-
-X1 vdd 0 ibias iin iout tp test qmax tpsel1 tpsel0 ronzgf
-
-.option abstol=1e-15
+.include benches/centre_qmax.inc
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save i(vin) i(vout) i(vsupply)
-
-* test-mode centre frequency at maximum Q
-ac dec 200 1k 20k
-let gain = db(i(vout)/i(vin))
-let top = vecmax(gain)
-let at = 0
-let k = 1
-while k < length(gain) - 1
-  if gain[k] >= top
-    let at = k
-  end
-  let k = k + 1
-end
-if at < 0.5
-  echo Error: the test-mode gain at maximum Q peaks at an end of the 1 to 20 kHz sweep
-  quit 1
-end
-let bend = 0.5*(gain[at-1]-gain[at+1])/(gain[at-1]-2*gain[at]+gain[at+1])
-let cf = real(frequency[at])*exp(bend*ln(real(frequency[at+1])/real(frequency[at])))
-set cf_qmax = "$&cf"
-echo "cf_qmax_hz = $cf_qmax" > cf.txt
+save i(vsupply)
 
 * closed loop at 3 nA rms, IOUT at 0.4 V and 0.8 V
 * A step of at most 1/32 cycle keeps the trapezoidal warping of the Q=5

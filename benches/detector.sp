@@ -1,8 +1,4 @@
 * ronzgf detector filter attack and release, read at the test copy
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include cells/ronzgf_bias.spice
-.include cells/ronzgf_agc_lpf.spice
-.include cells/ronzgf_ecell.spice
 
 .param vdd=1.8
 

@@ -1,15 +1,4 @@
 * ronzgf quiescent current of each block, closed loop, no signal
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include cells/ronzgf_bias.spice
-.include cells/ronzgf_splitter.spice
-.include cells/ronzgf_biquad_lp.spice
-.include cells/ronzgf_biquad_2p1z.spice
-.include cells/ronzgf_output.spice
-.include cells/ronzgf_agc_lpf.spice
-.include cells/ronzgf_ecell.spice
-.include cells/ronzgf_ota.spice
-.include cells/ronzgf_qcontrol.spice
-.include cells/ronzgf_testmux.spice
 
 .param vdd=1.8
 

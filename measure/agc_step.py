@@ -1,21 +1,25 @@
-"""AGC settling and overshoot after 40 dB input steps."""
+"""AGC settling and overshoot after 40 dB input steps, from the bench's two step pairs."""
 
 import numpy as np
 
 from envelope import level
 from tone import amplitude
-from waves import MeasureError, main, read_table, read_values, value
+from waves import MeasureError, main, read_table, read_values, run_folder, value
 
-# step time, end of the level, rms input of the level, louder than before; as in benches/agc_step.sp
-STEPS = [(30e-3, 90e-3, 5e-9, True), (90e-3, 150e-3, 50e-12, False),
-         (175e-3, 235e-3, 100e-9, True), (235e-3, 295e-3, 1e-9, False)]
+# run folder of the pair, step time, end of the level, rms input of the level, louder than before;
+# as in benches/agc_step.sp and benches/agc_step.py
+STEPS = [("pair1", 30e-3, 90e-3, 5e-9, True), ("pair1", 90e-3, 150e-3, 50e-12, False),
+         ("pair2", 30e-3, 90e-3, 100e-9, True), ("pair2", 90e-3, 150e-3, 1e-9, False)]
 
 
 def figures():
-    table, frequency = read_table("agc_step.txt"), value(read_values("cf.txt"), "cf_qmax_hz", "cf.txt")
-    time, source, output = table.scale, table["i(vin)"], table["i(vout)"]
-    found, settles, overshoots = {}, [], []
-    for number, (step, end, rms, louder) in enumerate(STEPS, start=1):
+    found, settles, overshoots, runs = {}, [], [], {}
+    for number, (pair, step, end, rms, louder) in enumerate(STEPS, start=1):
+        if pair not in runs:
+            folder = run_folder() / pair
+            runs[pair] = (read_table("agc_step.txt", folder), value(read_values("cf.txt", folder), "cf_qmax_hz", f"{pair}/cf.txt"))
+        table, frequency = runs[pair]
+        time, source, output = table.scale, table["i(vin)"], table["i(vout)"]
         given = amplitude(time, source, frequency, end - 8 / frequency, 8) / np.sqrt(2)
         if abs(20 * np.log10(given / rms)) > 0.5:
             raise MeasureError(f"level {number} has {given:.4g} A rms in, not {rms:.4g} A: the deck and STEPS differ")

@@ -139,16 +139,19 @@ def test_power_fails_when_unsettled(folder):
 
 
 def step_run(folder, settles):
-    """An agc_step run whose four measured levels settle exponentially with the given time constants."""
-    time = times(295e-3, QMAX, per_cycle=24)
-    rms = np.select([time < 30e-3, time < 90e-3, time < 150e-3, time < 175e-3, time < 235e-3],
-                    [50e-12, 5e-9, 50e-12, 1e-9, 100e-9], 1e-9)
-    gain = np.full_like(time, 40.0)
-    for (step, end, _, louder), tau in zip(agc_step.STEPS, settles):
-        inside = (time >= step) & (time < end)
-        gain[inside] += (6.0 if louder else -6.0) * np.exp(-(time[inside] - step) / tau)
-    source = rms * np.sqrt(2) * np.sin(2 * np.pi * QMAX * time)
-    write(folder / "agc_step.txt", {"time": time, "i(vin)": source, "i(vout)": source * 10 ** (gain / 20)})
+    """The two pair runs of agc_step, whose four measured levels settle exponentially with the given time constants."""
+    time = times(150e-3, QMAX, per_cycle=24)
+    for pair, quiet, loud in [("pair1", 50e-12, 5e-9), ("pair2", 1e-9, 100e-9)]:
+        rms = np.select([time < 30e-3, time < 90e-3], [quiet, loud], quiet)
+        gain = np.full_like(time, 40.0)
+        for (name, step, end, _, louder), tau in zip(agc_step.STEPS, settles):
+            if name == pair:
+                inside = (time >= step) & (time < end)
+                gain[inside] += (6.0 if louder else -6.0) * np.exp(-(time[inside] - step) / tau)
+        source = rms * np.sqrt(2) * np.sin(2 * np.pi * QMAX * time)
+        (folder / pair).mkdir(exist_ok=True)
+        (folder / pair / "cf.txt").write_text(f"cf_qmax_hz = {QMAX}\n")
+        write(folder / pair / "agc_step.txt", {"time": time, "i(vin)": source, "i(vout)": source * 10 ** (gain / 20)})
 
 
 @pytest.mark.parametrize("settles", [(1e-3, 2e-3, 4e-3, 3e-3), (4e-3, 3e-3, 1e-3, 2e-3)])
@@ -162,15 +165,24 @@ def test_agc_step_keeps_the_slowest(folder, settles):
     assert found["overshoot_db"] == pytest.approx(0, abs=0.01)
 
 
-def test_agc_step_checks_the_schedule(folder):
+@pytest.mark.parametrize("pair, number", [("pair1", 1), ("pair2", 3)])
+def test_agc_step_checks_the_schedule(folder, pair, number):
     step_run(folder, (1e-3,) * 4)
-    text = (folder / "agc_step.txt").read_text().splitlines()
+    path = folder / pair / "agc_step.txt"
+    text = path.read_text().splitlines()
     rows = [line.split() for line in text[1:]]
     for row in rows:
         if 30e-3 <= float(row[0]) < 90e-3:
             row[1] = f"{float(row[1]) / 2:.12e}"
-    (folder / "agc_step.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
-    with pytest.raises(MeasureError, match="level 1"):
+    path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasureError, match=f"level {number}"):
+        agc_step.figures()
+
+
+def test_agc_step_needs_both_pairs(folder):
+    step_run(folder, (1e-3,) * 4)
+    (folder / "pair2" / "agc_step.txt").unlink()
+    with pytest.raises(MeasureError, match="pair2/agc_step.txt is missing"):
         agc_step.figures()
 
 

@@ -5,7 +5,6 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := signoff/crossings/ronzgf_crossings.toml
-CROSSING_CORNERS := ss_cold_hv ff_hot_lv ff_rc_high ss_rc_low
 CROSSING_BENCHES := testmode detector testmux power
 MISMATCH := signoff/mismatch/ronzgf_mismatch.toml
 
@@ -49,11 +48,9 @@ test: pytest
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: tools
-	@status=0; for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    echo "== $$bench at $$corner"; \
-	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner -j 2 || status=1; \
-	  done; \
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at every crossing"; \
+	  $(SIGNOFF) sim $(CROSSINGS) $$bench -j 2 || status=1; \
 	done; exit $$status
 
 # outside CI: the closed-loop 50 pA gain over the fixed-seed mismatch samples at tt

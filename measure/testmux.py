@@ -35,8 +35,10 @@ def figures():
     times, table = read_values("cf.txt"), read_table("mux_tone.txt")
     frequency, t10, t11, t01 = (value(times, key, "cf.txt") for key in ("cf_qmax_hz", "t10_s", "t11_s", "t01_s"))
     time, source, test_pin = table.scale, table["i(vin)"], table["i(vtp)"]
-    direct = settled_gain(time, source, table["i(vout)"], frequency, label="TPSEL=00", end=t10)
-    through = settled_gain(time, source, test_pin, frequency, label="TPSEL=10", end=t11)
+    # Each reading ends 0.1 ms before the next TPSEL edge, because the interpolation
+    # of the last cycle would otherwise reach into the switching glitch.
+    direct = settled_gain(time, source, table["i(vout)"], frequency, label="TPSEL=00", end=t10 - 1e-4)
+    through = settled_gain(time, source, test_pin, frequency, label="TPSEL=10", end=t11 - 1e-4)
     found["tp10_error_db"] = through - direct
     found["tp00_na"] = off_na(time, test_pin, frequency, t10 - 1e-4 - 8 / frequency, t10 - 1e-4)
     found["tp11_na"] = off_na(time, test_pin, frequency, t11 + 1e-3, t01 - 1e-4)

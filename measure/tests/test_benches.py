@@ -244,7 +244,8 @@ def test_off_reading():
         testmux.off_na(time, tone, QMAX, 0, 0.5 / QMAX)
 
 
-def test_testmux(folder):
+@pytest.mark.parametrize("glitch", [0.0, 1e-6])
+def test_testmux(folder, glitch):
     frequency = np.logspace(3, np.log10(20e3), 261)
     one = np.ones_like(frequency) + 0j
     for hold, loss in (("04", 0.98), ("08", 0.9)):
@@ -258,6 +259,8 @@ def test_testmux(folder):
     steered = (time > t10) & (time < t11)
     detector = -0.8e-9 * np.ones_like(time)
     test_pin = np.where(steered, 0.95 * output, np.where(time < t10, 3e-12, np.where(time < t01, -5e-12, 0.88e-9)))
+    # the switch to TPSEL=11 kicks TP just after t11, which no reading may see
+    test_pin = test_pin + np.where((time > t11) & (time < t11 + 50e-6), glitch, 0.0)
     write(folder / "mux_tone.txt", {"time": time, "i(vin)": source, "i(vout)": np.where(time < t10, output, 2e-12),
                                     "i(vtp)": test_pin, "ipd": detector})
     found = testmux.figures()

@@ -55,4 +55,9 @@ crossings: tools
 
 # outside CI: the closed-loop 50 pA gain over the fixed-seed mismatch samples at tt
 mismatch-gain: tools
-	$(SIGNOFF) sim $(MISMATCH) agc_gain --corner tt --samples 5 -j 2
+	@status=0; $(SIGNOFF) sim $(MISMATCH) agc_gain --corner tt --samples 5 -j 2 || status=1; \
+	values=build/signoff/ronzgf_mismatch.sim.agc_gain/spec/values.csv; \
+	test -f $$values || { echo "make: $$values missing" >&2; exit 1; }; \
+	echo "== closed-loop gain at 50 pA, each sample"; \
+	awk -F, '$$1 == "gain_50pa" { printf "%-14s %s %s\n", $$2, $$3, $$4; found++ } END { exit found != 5 }' $$values || status=1; \
+	exit $$status

@@ -37,10 +37,12 @@ with the typical corner (attack 8.69 ms, release 4.94 ms).
 
 ## Results
 
-The run below was made at commit 68193aa with the first-cut cells, by
-`signoff sim signoff/crossings/ronzgf_crossings.toml BENCH -j 1` for each of
-the four benches, the commands that `make crossings` runs with two workers.
-Every figure is from the schematic with nominal devices and no mismatch.
+The run below was made with the first-cut cells, by
+`signoff sim signoff/crossings/ronzgf_crossings.toml BENCH` for each of the
+four benches, the commands that `make crossings` runs. The testmode, detector
+and power benches ran at commit 68193aa and the testmux bench at commit
+2db291c, whose readings end clear of the TPSEL edges. Every figure is from the
+schematic with nominal devices and no mismatch.
 
 | Bench | Figure | ss_cold_hv | ff_hot_lv | ff_rc_high | ss_rc_low | Limit | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,11 +53,11 @@ Every figure is from the schematic with nominal devices and no mismatch.
 | testmode | peak_q1_db | 1.71 | -0.97 | 1.47 | 2.09 | no row | |
 | detector | attack_ms | 8.45 | 10.42 | 9.55 | 7.85 | no row | |
 | detector | release_ms | 5.12 | 4.72 | 5.42 | 4.48 | no row | |
-| testmux | tp10_error_db | 0.0014 | no value | no value | no value | -3 to 3 | met at ss_cold_hv |
-| testmux | tp01_error_pct | 4.96 | no value | no value | no value | -10 to 10 | met at ss_cold_hv |
-| testmux | tp00_na | 0.0016 | no value | no value | no value | at most 0.05 | met at ss_cold_hv |
-| testmux | tp11_na | 0.0015 | no value | no value | no value | at most 0.05 | met at ss_cold_hv |
-| testmux | error_db (stretch) | 5.4e-6 | no value | no value | no value | at most 0.5 | met at ss_cold_hv |
+| testmux | tp10_error_db | -0.0017 | -0.0024 | -0.0016 | -0.0008 | -3 to 3 | met |
+| testmux | tp01_error_pct | 4.96 | 6.54 | 6.02 | 5.36 | -10 to 10 | met |
+| testmux | tp00_na | 0.0016 | 0.0001 | 0.0012 | 0.0012 | at most 0.05 | met |
+| testmux | tp11_na | 0.0015 | 0.0006 | 0.0013 | 0.0009 | at most 0.05 | met |
+| testmux | error_db (stretch) | 5.4e-6 | 8.3e-6 | 5.9e-6 | 1.0e-5 | at most 0.5 | met |
 | power | total_uw | 0.574 | 0.687 | 0.591 | 0.587 | at most 1.2 | met |
 | power | gain_1na_db | 24.25 | 28.75 | 25.60 | 25.68 | no row | |
 
@@ -65,20 +67,17 @@ every crossing.
 
 ## Where a block misses
 
-Three misses are the ones the sign-off corners already show, and they stand
-in signoff/pending for the sign-off corners. The maximum-Q peak at ff_hot_lv
-(51.7 dB) is below 53 dB as it is at ff_hot (52.3 dB). Q10 at maximum Q is
-near 2.8 everywhere against the OZGF's 5.6, and Q10 at Q=1 at ff_hot_lv
-(0.670) is as low as at ff_hot (0.681). All three wait for the filter
-redesign.
+Every miss is one that the sign-off corners already show, and each stands in
+signoff/pending. The maximum-Q peak at ff_hot_lv (51.7 dB) is below 53 dB as
+it is at ff_hot (52.3 dB), so the fast devices, not the low supply, pull it
+down. Q10 at maximum Q is near 2.8 everywhere against the OZGF's 5.6, and Q10
+at Q=1 at ff_hot_lv (0.670) is as low as at ff_hot (0.681). No block stops
+working at a crossing.
 
-The test mux bench gives no value at ff_hot_lv, ff_rc_high and ss_rc_low.
-The closed loop has settled before TPSEL leaves 00 (its last 8 cycles move
-0.021, 0.005 and 0.001 dB there), but the TPSEL=10 reading, taken 1 ms after
-the switch, moves 0.113, 0.210 and 0.198 dB across its 8 cycles, so the
-bench's settling test fails and none of tp10, tp01, tp00, tp11 or mux_gain
-is read. At tt, ss_cold and ss_cold_hv the same reading settles. Either the
-switch of the channel output from IOUT to TP disturbs the loop for longer at
-these crossings, or 1 ms after the switch is too short a wait. A longer run
-of the bench after the switch at one of these crossings would tell the two
-apart, and was not made.
+The first run of the test mux bench gave no value at ff_hot_lv, ff_rc_high
+and ss_rc_low. Its TPSEL=10 reading ended exactly at the TPSEL=11 edge, and
+the interpolation of the last cycle reached into the switching glitch on TP,
+so that cycle read 0.11 to 0.21 dB low and the settling test failed. The TP
+gain itself had settled to within 0.005 dB. Each reading now ends 0.1 ms
+before the next edge, and the table above is from that run. At tt the
+reading moved from -0.0063 to -0.0016 dB.

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending tools
+.PHONY: sim test pytest signoff pending tools layout
 
 tools:
 	@for tool in ngspice $(SIGNOFF) $(PYTHON); do \
@@ -32,6 +32,15 @@ pending:
 	@echo "== signoff/pending: not met or not built yet"
 	@cat signoff/pending
 
-test: pytest
+# drawn biquad: signoff reads this GDS and builds nothing itself
+MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ronzgf_biquad_2p1z.tcl </dev/null >build/gds/ronzgf_biquad_2p1z.log 2>&1 \
+	  || { tail -5 build/gds/ronzgf_biquad_2p1z.log; exit 1; }
+	@test -s build/gds/ronzgf_biquad_2p1z.gds || { echo "make: layout wrote no GDS" >&2; exit 1; }
+	@grep "^layout:" build/gds/ronzgf_biquad_2p1z.log
+
+test: pytest layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status

@@ -31,23 +31,33 @@ proc number {text} {
 
 proc read_netlist {path cell} {
     if {[catch {open $path} handle]} { fail "cannot open $path" }
+    # a comment block after an instance opens a new section of the netlist
     set lines {}
+    set section 0
+    set after_comment 1
     foreach raw [split [read $handle] "\n"] {
         set line [string trim [regsub {\$.*$} $raw ""]]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            set last [lindex $lines end]
-            lset lines end "$last [string range $line 1 end]"
+        if {$line eq ""} continue
+        if {[string index $line 0] eq "*"} {
+            if {!$after_comment} { incr section }
+            set after_comment 1
             continue
         }
-        lappend lines $line
+        if {[string index $line 0] eq "+"} {
+            lassign [lindex $lines end] last_section last
+            lset lines end [list $last_section "$last [string range $line 1 end]"]
+            continue
+        }
+        set after_comment 0
+        lappend lines [list $section $line]
     }
     close $handle
 
     set ports {}
     set devices {}
     set inside 0
-    foreach line $lines {
+    foreach entry $lines {
+        lassign $entry section line
         set words [regsub -all {\s*=\s*} $line "="]
         set words [regexp -all -inline {\S+} $words]
         set head [string tolower [lindex $words 0]]
@@ -74,7 +84,7 @@ proc read_netlist {path cell} {
         }
         if {$model eq ""} { fail "no kit device in: $line" }
         foreach key {w l nf m} { dict set params $key [number [dict get $params $key]] }
-        lappend devices [dict create name [lindex $words 0] model $model nets $nets \
+        lappend devices [dict create name [lindex $words 0] model $model nets $nets section $section \
             w [dict get $params w] l [dict get $params l] \
             nf [expr {int([dict get $params nf])}] m [expr {int([dict get $params m])}]]
     }
@@ -92,6 +102,8 @@ proc box_um {x1 y1 x2 y2} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
+    global drawing
+    if {!$drawing} return
     box_um [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
     paint $layer
 }
@@ -146,9 +158,8 @@ proc tap_ring {x1 y1 x2 y2 diff cont} {
 
 set nmos_models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt}
 set pmos_models {sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt}
-set width_min 0.42
 
-# gate contact centre above the diffusion edge, and the cell's margin around the diffusion
+# gate contact centre above the diffusion edge, and the generated cell's size
 proc gate_offset {model} { return [expr {[string match *pfet* $model] ? 0.32 : 0.275}] }
 proc device_size {model w l} {
     if {[string match *pfet* $model]} {
@@ -161,9 +172,9 @@ lassign [read_netlist $netlist_path $cell] ports devices
 foreach supply {VDD VSS} {
     if {$supply ni $ports} { fail "$cell has no $supply port" }
 }
-
 set device_by_name [dict create]
 foreach device $devices { dict set device_by_name [dict get $device name] $device }
+set names [dict keys $device_by_name]
 
 # upper and lower halves: the lower name is the upper name with its last U made L
 proc partner_of {name names} {
@@ -173,6 +184,7 @@ proc partner_of {name names} {
     if {$other in $names} { return $other }
     return ""
 }
+
 proc upper_of {name names} {
     set index [string last L $name]
     if {$index < 0} { return "" }
@@ -180,70 +192,88 @@ proc upper_of {name names} {
     if {$other in $names && [partner_of $other $names] eq $name} { return $other }
     return ""
 }
-set names [dict keys $device_by_name]
+
+proc body_of {name} {
+    global device_by_name
+    return [lindex [dict get [dict get $device_by_name $name] nets] 3]
+}
+
+proc class_of {name} {
+    global device_by_name nmos_models pmos_models
+    set device [dict get $device_by_name $name]
+    set model [dict get $device model]
+    if {[string match *cap_mim* $model]} { return cap }
+    if {[llength [dict get $device nets]] != 4} { fail "$name has not four terminals" }
+    set body [body_of $name]
+    if {$model in $nmos_models} { return [expr {$body eq "VSS" ? "nsub" : "nwell_iso"}] }
+    if {$model in $pmos_models} { return [expr {$body eq "VDD" ? "pvdd" : "pown"}] }
+    fail "$name: model $model is not supported"
+}
 
 # units: one finger each, parallel in the netlist sense
-proc units_of {device split} {
-    global width_min
+# Widths are never split below the drawn finger, because a narrower bin has another
+# threshold and would move every weak-inversion current.
+proc units_of {name} {
+    global device_by_name
+    set device [dict get $device_by_name $name]
     set count [expr {[dict get $device nf] * [dict get $device m]}]
     set w [expr {[dict get $device w] / [dict get $device nf]}]
-    if {$split && $count == 1 && $w / 2.0 >= $width_min} {
-        return [list 2 [expr {$w / 2.0}]]
+    set units {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend units [dict create name ${name}_$i model [dict get $device model] \
+            w $w l [dict get $device l] nets [dict get $device nets]]
     }
-    return [list $count $w]
+    return $units
 }
 
-proc unit_record {name device index w nets} {
-    return [dict create name ${name}_$index model [dict get $device model] \
-        w $w l [dict get $device l] nets $nets]
+# slices: netlist sections, with each upper section joined to its lower one and
+# sections that share an isolated body joined too
+set parent [dict create]
+proc root_of {section} {
+    global parent
+    while {[dict exists $parent $section] && [dict get $parent $section] != $section} {
+        set section [dict get $parent $section]
+    }
+    return $section
 }
-
-# zones: nfets on the substrate, pfets in one n-well, and one isolated p-well a body net
-set nzone {}
-set pzone {}
-set wells [dict create]
-set nwells [dict create]
-set capacitors {}
+proc join_sections {a b} {
+    global parent
+    set ra [root_of $a]
+    set rb [root_of $b]
+    if {$ra != $rb} { dict set parent [expr {max($ra, $rb)}] [expr {min($ra, $rb)}] }
+}
+set body_section [dict create]
 foreach device $devices {
-    set model [dict get $device model]
     set name [dict get $device name]
-    if {[string match *cap_mim* $model]} {
-        lappend capacitors $name
-        continue
-    }
-    if {[llength [dict get $device nets]] != 4} { fail "$name has not four terminals" }
-    set body [lindex [dict get $device nets] 3]
-    if {$model in $nmos_models} {
-        if {$body eq "VSS"} {
-            lappend nzone $name
-        } else {
-            dict lappend wells $body $name
-        }
-    } elseif {$model in $pmos_models} {
-        if {$body eq "VDD"} {
-            lappend pzone $name
-        } else {
-            dict lappend nwells $body $name
-        }
-    } else {
-        fail "$name: model $model is not supported"
+    set section [dict get $device section]
+    set other [partner_of $name $names]
+    if {$other ne ""} { join_sections $section [dict get [dict get $device_by_name $other] section] }
+    set class [class_of $name]
+    if {$class in {nwell_iso pown}} {
+        set body [body_of $name]
+        if {[dict exists $body_section $body]} { join_sections $section [dict get $body_section $body] }
+        dict set body_section $body $section
     }
 }
+set slices [dict create]
+foreach device $devices {
+    dict lappend slices [root_of [dict get $device section]] [dict get $device name]
+}
 
-# interdigitated row: shared devices first, then each upper and lower pair as ABBA
-proc row_units {zone} {
-    global device_by_name names
+# one slice in rows: shared devices, then upper and lower pairs alternating AB and BA
+proc interleave {members} {
+    global names
     set shared {}
     set pairs {}
     set done {}
-    foreach name $zone {
+    foreach name $members {
         if {$name in $done} continue
-        set upper [upper_of $name $names]
         set lower [partner_of $name $names]
-        if {$lower ne "" && $lower in $zone} {
+        set upper [upper_of $name $names]
+        if {$lower ne "" && $lower in $members} {
             lappend pairs [list $name $lower]
             lappend done $name $lower
-        } elseif {$upper ne "" && $upper in $zone} {
+        } elseif {$upper ne "" && $upper in $members} {
             lappend pairs [list $upper $name]
             lappend done $upper $name
         } else {
@@ -251,85 +281,136 @@ proc row_units {zone} {
         }
     }
     set units {}
-    foreach name $shared {
-        set device [dict get $device_by_name $name]
-        lassign [units_of $device 0] count w
-        for {set i 0} {$i < $count} {incr i} {
-            lappend units [unit_record $name $device $i $w [dict get $device nets]]
-        }
-    }
+    foreach name $shared { lappend units {*}[units_of $name] }
+    set turn 0
     foreach pair $pairs {
-        lassign $pair upper lower
-        set a [dict get $device_by_name $upper]
-        set b [dict get $device_by_name $lower]
-        lassign [units_of $a 1] count_a w_a
-        lassign [units_of $b 1] count_b w_b
-        if {$count_a != $count_b || $w_a != $w_b} {
-            set count_a [lindex [units_of $a 0] 0]
-            set count_b [lindex [units_of $b 0] 0]
-            set w_a [lindex [units_of $a 0] 1]
-            set w_b [lindex [units_of $b 0] 1]
-        }
-        set count [expr {max($count_a, $count_b)}]
-        set ia 0
-        set ib 0
-        for {set i 0} {$i < $count} {incr i} {
-            set order [expr {$i % 2 == 0 ? {a b} : {b a}}]
+        set a [units_of [lindex $pair 0]]
+        set b [units_of [lindex $pair 1]]
+        for {set i 0} {$i < max([llength $a], [llength $b])} {incr i} {
+            set order [expr {$turn % 2 == 0 ? [list $a $b] : [list $b $a]}]
+            incr turn
             foreach side $order {
-                if {$side eq "a" && $ia < $count_a} {
-                    lappend units [unit_record $upper $a $ia $w_a [dict get $a nets]]
-                    incr ia
-                } elseif {$side eq "b" && $ib < $count_b} {
-                    lappend units [unit_record $lower $b $ib $w_b [dict get $b nets]]
-                    incr ib
-                }
+                if {$i < [llength $side]} { lappend units [lindex $side $i] }
             }
         }
     }
     return $units
 }
 
-# dummies at both row ends, every terminal on the rail
-proc add_dummies {units rail} {
-    if {[llength $units] == 0} { return $units }
-    set first [lindex $units 0]
-    set last [lindex $units end]
-    set left [dict create name XDUMMY_[string tolower $rail]_left model [dict get $first model] \
-        w [dict get $first w] l [dict get $first l] nets [list $rail $rail $rail $rail]]
-    set right [dict create name XDUMMY_[string tolower $rail]_right model [dict get $last model] \
-        w [dict get $last w] l [dict get $last l] nets [list $rail $rail $rail $rail]]
-    return [concat [list $left] $units [list $right]]
-}
-
-set nunits [add_dummies [row_units $nzone] VSS]
-set punits [add_dummies [row_units $pzone] VDD]
-
-# isolated wells in upper and lower pairs, each followed by its partner
-set well_order {}
-foreach body [dict keys $wells] {
-    if {$body in $well_order} continue
-    lappend well_order $body
-    set first [lindex [dict get $wells $body] 0]
-    set other [partner_of $first $names]
-    if {$other ne ""} {
-        set other_body [lindex [dict get [dict get $device_by_name $other] nets] 3]
-        if {[dict exists $wells $other_body] && $other_body ni $well_order} {
-            lappend well_order $other_body
+# isolated bodies of a slice, each upper body followed by its lower one
+proc well_bodies {members} {
+    global names
+    set bodies {}
+    foreach name $members {
+        set body [body_of $name]
+        if {$body in $bodies} continue
+        lappend bodies $body
+        set other [partner_of $name $names]
+        if {$other ne "" && $other in $members} {
+            set other_body [body_of $other]
+            if {$other_body ni $bodies} { lappend bodies $other_body }
         }
     }
+    return $bodies
 }
 
-# placement and terminals
+set slice_list {}
+set own_bodies [dict create]
+set capacitors {}
+foreach key [lsort -integer [dict keys $slices]] {
+    set nsub {}
+    set iso {}
+    set pvdd {}
+    foreach name [dict get $slices $key] {
+        switch [class_of $name] {
+            cap { lappend capacitors $name }
+            nsub { lappend nsub $name }
+            nwell_iso { lappend iso $name }
+            pvdd { lappend pvdd $name }
+            pown { dict lappend own_bodies [body_of $name] $name }
+        }
+    }
+    set wells {}
+    foreach body [well_bodies $iso] {
+        set members {}
+        foreach name $iso {
+            if {[body_of $name] eq $body} { lappend members $name }
+        }
+        lappend wells [list $body [interleave $members]]
+    }
+    if {[llength $nsub] + [llength $iso] + [llength $pvdd] == 0} continue
+    lappend slice_list [dict create nunits [interleave $nsub] wells $wells punits [interleave $pvdd]]
+}
+
+# dummies at both ends of each row, every terminal on the rail
+proc dummy_like {unit rail side} {
+    return [dict create name XDUMMY_[string tolower $rail]_$side model [dict get $unit model] \
+        w [dict get $unit w] l [dict get $unit l] nets [list $rail $rail $rail $rail]]
+}
+foreach {field rail} {nunits VSS punits VDD} {
+    set first -1
+    set last -1
+    for {set i 0} {$i < [llength $slice_list]} {incr i} {
+        if {[llength [dict get [lindex $slice_list $i] $field]] > 0} {
+            if {$first < 0} { set first $i }
+            set last $i
+        }
+    }
+    if {$first < 0} continue
+    set slice [lindex $slice_list $first]
+    set units [dict get $slice $field]
+    dict set slice $field [linsert $units 0 [dummy_like [lindex $units 0] $rail left]]
+    lset slice_list $first $slice
+    set slice [lindex $slice_list $last]
+    set units [dict get $slice $field]
+    dict set slice $field [concat $units [list [dummy_like [lindex $units end] $rail right]]]
+    lset slice_list $last $slice
+}
+
+# placement
+
 load $cell
 set terminals {}
 set device_gap 0.5
+set ring_margin 0.7
+set ring_width 0.53
+set tap_width 0.53
+set dnwell_grow 1.45
+set well_ring 0.4
+set well_gap 1.5
+set dnwell_space 6.4
+set slice_gap 1.5
 
-proc place_unit {unit cx cy} {
-    global terminals
+proc unit_size {unit} {
+    return [device_size [dict get $unit model] [dict get $unit w] [dict get $unit l]]
+}
+
+proc units_width {units} {
+    global device_gap
+    set width 0
+    foreach unit $units { set width [expr {$width + [lindex [unit_size $unit] 0] + $device_gap}] }
+    return [expr {max(0, $width - $device_gap)}]
+}
+
+proc units_half {units} {
+    set half 0
+    foreach unit $units { set half [expr {max($half, [lindex [unit_size $unit] 1] / 2.0)}] }
+    return $half
+}
+
+proc place_unit {unit cx cy row} {
+    global terminals drawing
     set model [dict get $unit model]
     set w [dict get $unit w]
     set l [dict get $unit l]
     lassign [device_size $model $w $l] width height
+    lassign [dict get $unit nets] drain gate source body
+    set column [expr {$l / 2.0 + 0.145}]
+    lappend terminals [list $drain [expr {$cx + $column}] $cy m1 $row]
+    lappend terminals [list $source [expr {$cx - $column}] $cy m1 $row]
+    lappend terminals [list $gate $cx [expr {$cy + $w / 2.0 + [gate_offset $model]}] m1 $row]
+    if {!$drawing} return
+
     box_um [expr {$cx - $width / 2.0}] [expr {$cy - $height / 2.0}] \
         [expr {$cx - $width / 2.0}] [expr {$cy - $height / 2.0}]
     magic::gencell sky130::$model [dict get $unit name] w $w l $l nf 1 m 1 \
@@ -342,210 +423,185 @@ proc place_unit {unit cx cy} {
         fail "[dict get $unit name] landed off its centre by $dx $dy um"
     }
     select clear
-
-    lassign [dict get $unit nets] drain gate source body
-    set column [expr {$l / 2.0 + 0.145}]
-    set gate_y [expr {$cy + $w / 2.0 + [gate_offset $model]}]
-    lappend terminals [list $drain [expr {$cx + $column}] $cy m1]
-    lappend terminals [list $source [expr {$cx - $column}] $cy m1]
-    lappend terminals [list $gate $cx $gate_y m1]
 }
 
-proc row_extent {units} {
-    set width 0
-    set half 0
-    foreach unit $units {
-        lassign [device_size [dict get $unit model] [dict get $unit w] [dict get $unit l]] w h
-        set width [expr {$width + $w}]
-        set half [expr {max($half, $h / 2.0)}]
-    }
-    return [list $width $half]
-}
-
-proc place_row {units x0 cy} {
+proc place_units {units x0 cy row} {
     global device_gap
     set x $x0
     foreach unit $units {
-        lassign [device_size [dict get $unit model] [dict get $unit w] [dict get $unit l]] width height
-        place_unit $unit [expr {$x + $width / 2.0}] $cy
+        set width [lindex [unit_size $unit] 0]
+        place_unit $unit [expr {$x + $width / 2.0}] $cy $row
         set x [expr {$x + $width + $device_gap}]
     }
     return [expr {$x - $device_gap}]
 }
 
-# a row between tap strips on its body net, so no diffusion is over 15 um from a tap
-proc tap_strip {x y1 y2 diff cont net} {
+# a tap strip on a body net, with its strap
+proc tap_strip {x y1 y2 diff cont net row} {
     global tap_width terminals
     rect $diff [expr {$x - $tap_width / 2.0}] $y1 [expr {$x + $tap_width / 2.0}] $y2
     rect locali [expr {$x - 0.165}] [expr {$y1 + 0.1}] [expr {$x + 0.165}] [expr {$y2 - 0.1}]
     rect $cont [expr {$x - 0.085}] [expr {$y1 + 0.18}] [expr {$x + 0.085}] [expr {$y2 - 0.18}]
     via_li_m2 $x [expr {$y2 - 0.265}]
-    lappend terminals [list $net $x [expr {$y2 - 0.265}] m2]
+    lappend terminals [list $net $x [expr {$y2 - 0.265}] m2 $row]
 }
 
-proc place_tapped_row {units x0 cy half diff cont net} {
-    global tap_width device_gap
+# devices between tap strips, so no diffusion is over 15 um from a tap
+proc tapped_width {units} {
+    global tap_width
+    set width [expr {$tap_width + 0.6}]
+    set last_tap 0
+    foreach unit $units {
+        set w [lindex [unit_size $unit] 0]
+        if {$width + $w - $last_tap > 10.0} {
+            set last_tap $width
+            set width [expr {$width + $tap_width + 0.6}]
+        }
+        set width [expr {$width + $w + 0.6}]
+    }
+    return [expr {$width + $tap_width}]
+}
+
+proc place_tapped {units x0 cy half diff cont net row} {
+    global tap_width
     set y1 [expr {$cy - $half}]
     set y2 [expr {$cy + $half}]
     set x $x0
-    tap_strip [expr {$x + $tap_width / 2.0}] $y1 $y2 $diff $cont $net
+    tap_strip [expr {$x + $tap_width / 2.0}] $y1 $y2 $diff $cont $net $row
     set last_tap $x
     set x [expr {$x + $tap_width + 0.6}]
     foreach unit $units {
-        lassign [device_size [dict get $unit model] [dict get $unit w] [dict get $unit l]] width height
+        set width [lindex [unit_size $unit] 0]
         if {$x + $width - $last_tap > 10.0} {
-            tap_strip [expr {$x + $tap_width / 2.0}] $y1 $y2 $diff $cont $net
+            tap_strip [expr {$x + $tap_width / 2.0}] $y1 $y2 $diff $cont $net $row
             set last_tap $x
             set x [expr {$x + $tap_width + 0.6}]
         }
-        place_unit $unit [expr {$x + $width / 2.0}] $cy
+        place_unit $unit [expr {$x + $width / 2.0}] $cy $row
         set x [expr {$x + $width + 0.6}]
     }
-    tap_strip [expr {$x + $tap_width / 2.0}] $y1 $y2 $diff $cont $net
+    tap_strip [expr {$x + $tap_width / 2.0}] $y1 $y2 $diff $cont $net $row
     return [expr {$x + $tap_width}]
 }
 
-# row 1: nfets on the substrate inside a p-tap ring
-set ring_margin 0.7
-set ring_width 0.53
-set tap_width 0.53
-lassign [row_extent $nunits] nwidth nhalf
-set row1_left 0.0
-set row1_x0 [expr {$row1_left + $ring_width + $ring_margin}]
-set row1_end [place_row $nunits $row1_x0 0.0]
-set ring1 [list $row1_left [expr {-$nhalf - $ring_margin - $ring_width}] \
-    [expr {$row1_end + $ring_margin + $ring_width}] [expr {$nhalf + $ring_margin + $ring_width}]]
-tap_ring {*}$ring1 psubdiff psubdiffcont
-lassign $ring1 rx1 ry1 rx2 ry2
-via_li_m2 [expr {$rx1 + 0.265}] [expr {$ry2 - 0.265}]
-lappend terminals [list VSS [expr {$rx1 + 0.265}] [expr {$ry2 - 0.265}] m2]
-set row1_terminals $terminals
-set terminals {}
-set row1_top $ry2
-set row1_right $rx2
-
-# channel geometry
-set track_pitch 0.9
-set track_width 0.4
-set channel_margin 1.0
-
-proc channel_nets {terminal_list extra} {
-    set nets {}
-    foreach terminal $terminal_list {
-        set net [lindex $terminal 0]
-        if {$net ni $nets} { lappend nets $net }
-    }
-    foreach net $extra {
-        if {$net ni $nets} { lappend nets $net }
-    }
-    return $nets
+# an isolated p-well: deep n-well, its n-well ring on VDD, p-tap strips on the body net
+proc well_width {units} {
+    global dnwell_grow well_ring
+    return [expr {[tapped_width $units] + 2 * ($dnwell_grow + $well_ring)}]
 }
 
-# track order: supplies last, so the top track of channel 2 is VSS for the capacitor plates
-proc order_tracks {nets last} {
-    set ordered {}
-    foreach net [lsort -dictionary $nets] {
-        if {$net ni $last} { lappend ordered $net }
+proc place_well {body units x0 cy half row} {
+    global dnwell_grow well_ring terminals drawing
+    set inner [expr {$x0 + $well_ring + $dnwell_grow}]
+    set end [place_tapped $units $inner $cy $half psubdiff psubdiffcont $body $row]
+    set x1 [expr {$inner - $dnwell_grow}]
+    set x2 [expr {$end + $dnwell_grow}]
+    set y1 [expr {$cy - $half - $dnwell_grow}]
+    set y2 [expr {$cy + $half + $dnwell_grow}]
+    if {$drawing} {
+        box_um $x1 $y1 $x2 $y2
+        sky130::deep_nwell_draw
     }
-    foreach net $last {
-        if {$net in $nets} { lappend ordered $net }
-    }
-    return $ordered
+    via_li_m2 [expr {$x1 + 0.4}] [expr {$y2 + 0.03}]
+    lappend terminals [list VDD [expr {$x1 + 0.4}] [expr {$y2 + 0.03}] m2 $row]
+    return [expr {$x2 + $well_ring}]
 }
 
-set channel1_nets [order_tracks [channel_nets $row1_terminals {}] {VDD VSS}]
-set channel1_base [expr {$row1_top + $channel_margin}]
-set track_y [dict create]
-set index 0
-foreach net $channel1_nets {
-    dict set track_y 1,$net [expr {$channel1_base + $channel_margin + $index * $track_pitch}]
-    incr index
-}
-set channel1_top [expr {$channel1_base + 2 * $channel_margin + ([llength $channel1_nets] - 1) * $track_pitch}]
-
-# row 2: pfets in one n-well with an n-tap ring, then the isolated p-wells
-lassign [row_extent $punits] pwidth phalf
+# row heights
+set nhalf 0.0
 set well_half 0.0
-foreach body $well_order {
-    foreach name [dict get $wells $body] {
-        set device [dict get $device_by_name $name]
-        lassign [device_size [dict get $device model] [dict get $device w] [dict get $device l]] w h
-        set well_half [expr {max($well_half, $h / 2.0)}]
+set phalf 0.0
+foreach slice $slice_list {
+    set nhalf [expr {max($nhalf, [units_half [dict get $slice nunits]])}]
+    set phalf [expr {max($phalf, [units_half [dict get $slice punits]])}]
+    foreach well [dict get $slice wells] {
+        set well_half [expr {max($well_half, [units_half [lindex $well 1]])}]
     }
 }
-# dnwell box grows 1.45 um past the devices, its n-well ring 0.4 um more
-set dnwell_grow 1.45
-set row2_below [expr {max($phalf + $ring_margin + $ring_width + 0.2, $well_half + $dnwell_grow + 0.4)}]
-set row2_y [expr {$channel1_top + $channel_margin + 1.0 + $row2_below}]
+set own_half 0.0
+foreach body [dict keys $own_bodies] {
+    foreach name [dict get $own_bodies $body] {
+        set own_half [expr {max($own_half, [units_half [units_of $name]])}]
+    }
+}
+set row1_half [expr {max($nhalf + $ring_margin, $well_half > 0 ? $well_half + $dnwell_grow + $well_ring + 0.6 : 0)}]
+set row2_half [expr {max($phalf + $ring_margin, $own_half + 0.5)}]
 
-set row2_left 0.0
-set row2_right $row2_left
-set row2_top $row2_y
-if {[llength $punits] > 0} {
-    set x0 [expr {$row2_left + $ring_width + $ring_margin}]
-    set end [place_row $punits $x0 $row2_y]
-    set ring2 [list $row2_left [expr {$row2_y - $phalf - $ring_margin - $ring_width}] \
-        [expr {$end + $ring_margin + $ring_width}] [expr {$row2_y + $phalf + $ring_margin + $ring_width}]]
-    lassign $ring2 rx1 ry1 rx2 ry2
-    rect nwell [expr {$rx1 - 0.2}] [expr {$ry1 - 0.2}] [expr {$rx2 + 0.2}] [expr {$ry2 + 0.2}]
-    tap_ring {*}$ring2 nsubdiff nsubdiffcont
+# row 2 starts with the pfets whose body is not VDD, one n-well each
+set own_x 0.0
+set own_plan {}
+foreach body [dict keys $own_bodies] {
+    set units {}
+    foreach name [dict get $own_bodies $body] { lappend units {*}[units_of $name] }
+    lappend own_plan [list $body $units $own_x]
+    set own_x [expr {$own_x + [tapped_width $units] + 1.0 + 2.0}]
+}
+set slice_x0 [expr {$own_x + ($own_x > 0 ? 0.5 : 0) + $ring_width + 0.2}]
+
+# slice positions, each as wide as its wider row
+set slice_plan {}
+set x $slice_x0
+foreach slice $slice_list {
+    set row1 [units_width [dict get $slice nunits]]
+    foreach well [dict get $slice wells] {
+        set row1 [expr {$row1 + $well_gap + [well_width [lindex $well 1]]}]
+        set row1 [expr {$row1 + ($dnwell_space - 2 * $well_ring - $well_gap)}]
+    }
+    set row2 [units_width [dict get $slice punits]]
+    lappend slice_plan $x
+    set x [expr {$x + max($row1, $row2) + $slice_gap}]
+}
+set slices_end [expr {$x - $slice_gap}]
+
+# every device, well and tap, at the given row heights; while planning only the terminals are kept
+proc place_all {row1_y row2_y} {
+    global terminals slice_list slice_plan own_plan slice_x0 slices_end row1_half row2_half phalf own_half
+    global ring_margin ring_width tap_width well_gap well_half dnwell_space well_ring
+    set terminals {}
+
+    # row 1: substrate nfets and isolated p-wells inside one p-tap ring
+    set x1 [expr {$slice_x0 - $ring_margin - $ring_width}]
+    set x2 [expr {$slices_end + $ring_margin + $ring_width}]
+    set ring [list $x1 [expr {$row1_y - $row1_half - $ring_width}] $x2 [expr {$row1_y + $row1_half + $ring_width}]]
+    foreach slice $slice_list x0 $slice_plan {
+        set x [place_units [dict get $slice nunits] $x0 $row1_y 1]
+        foreach well [dict get $slice wells] {
+            lassign $well body units
+            set x [place_well $body $units [expr {$x + $well_gap}] $row1_y $well_half 1]
+            set x [expr {$x + $dnwell_space - 2 * $well_ring - $well_gap}]
+        }
+    }
+    tap_ring {*}$ring psubdiff psubdiffcont
+    lassign $ring rx1 ry1 rx2 ry2
     via_li_m2 [expr {$rx1 + 0.265}] [expr {$ry2 - 0.265}]
-    lappend terminals [list VDD [expr {$rx1 + 0.265}] [expr {$ry2 - 0.265}] m2]
-    set row2_right [expr {$rx2 + 0.2 + 2.0}]
-    set row2_top [expr {$ry2 + 0.2}]
-}
+    lappend terminals [list VSS [expr {$rx1 + 0.265}] [expr {$ry2 - 0.265}] m2 1]
 
-# pfets whose body is not VDD: one n-well each, with an n-tap strip on the body net
-foreach body [dict keys $nwells] {
-    set units {}
-    foreach name [dict get $nwells $body] {
-        set device [dict get $device_by_name $name]
-        lassign [units_of $device 0] count w
-        for {set i 0} {$i < $count} {incr i} {
-            lappend units [unit_record $name $device $i $w [dict get $device nets]]
-        }
+    # row 2: pfets on VDD in one n-well inside an n-tap ring
+    set ring [list $x1 [expr {$row2_y - $row2_half - $ring_width}] $x2 [expr {$row2_y + $row2_half + $ring_width}]]
+    foreach slice $slice_list x0 $slice_plan {
+        place_units [dict get $slice punits] $x0 $row2_y 2
     }
-    set inner_left [expr {$row2_right + 0.5}]
-    lassign [row_extent $units] unused uhalf
-    set end [place_tapped_row $units $inner_left $row2_y $uhalf nsubdiff nsubdiffcont $body]
-    set strip_y1 [expr {$row2_y - $uhalf}]
-    set strip_y2 [expr {$row2_y + $uhalf}]
-    rect nwell [expr {$inner_left - 0.5}] [expr {$strip_y1 - 0.5}] [expr {$end + 0.5}] [expr {$strip_y2 + 0.5}]
-    set row2_right [expr {$end + 0.5 + 2.0}]
-    set row2_top [expr {max($row2_top, $strip_y2 + 0.5)}]
-}
-# an n-well keeps 4.5 um from a deep n-well
-set row2_right [expr {$row2_right + 2.6}]
+    lassign $ring rx1 ry1 rx2 ry2
+    rect nwell [expr {$rx1 - 0.2}] [expr {$ry1 - 0.2}] [expr {$rx2 + 0.2}] [expr {$ry2 + 0.2}]
+    tap_ring {*}$ring nsubdiff nsubdiffcont
+    via_li_m2 [expr {$rx1 + 0.265}] [expr {$ry2 - 0.265}]
+    lappend terminals [list VDD [expr {$rx1 + 0.265}] [expr {$ry2 - 0.265}] m2 2]
 
-# each isolated p-well: a deep n-well with its n-well ring on VDD and a p-tap strip on the body net
-foreach body $well_order {
-    set units {}
-    foreach name [dict get $wells $body] {
-        set device [dict get $device_by_name $name]
-        lassign [units_of $device 0] count w
-        for {set i 0} {$i < $count} {incr i} {
-            lappend units [unit_record $name $device $i $w [dict get $device nets]]
-        }
+    # left of it the pfets whose body is not VDD, each body in its own n-well
+    foreach plan $own_plan {
+        lassign $plan body units x0
+        set inner [expr {$x0 + 0.5}]
+        set end [place_tapped $units $inner $row2_y $own_half nsubdiff nsubdiffcont $body 2]
+        rect nwell $x0 [expr {$row2_y - $own_half - 0.5}] [expr {$end + 0.5}] [expr {$row2_y + $own_half + 0.5}]
     }
-    set inner_left [expr {$row2_right + 0.4 + $dnwell_grow}]
-    set end [place_tapped_row $units $inner_left $row2_y $well_half psubdiff psubdiffcont $body]
-    set dnwell [list [expr {$inner_left - $dnwell_grow}] [expr {$row2_y - $well_half - $dnwell_grow}] \
-        [expr {$end + $dnwell_grow}] [expr {$row2_y + $well_half + $dnwell_grow}]]
-    lassign $dnwell dx1 dy1 dx2 dy2
-    box_um $dx1 $dy1 $dx2 $dy2
-    sky130::deep_nwell_draw
-
-    via_li_m2 [expr {$dx1 + 0.4}] [expr {$dy2 + 0.03}]
-    lappend terminals [list VDD [expr {$dx1 + 0.4}] [expr {$dy2 + 0.03}] m2]
-
-    # deep n-wells keep 6.3 um apart
-    set row2_right [expr {$dx2 + 0.4 + 6.0}]
-    set row2_top [expr {max($row2_top, $dy2 + 0.4)}]
+    return $terminals
 }
-set row2_terminals $terminals
-set terminals {}
 
-# capacitor array: upper and lower of each pair on a diagonal, bottom plates merged on VSS
+# plan: terminal positions with both rows at height 0
+set drawing 0
+set planned [place_all 0.0 0.0]
+
+# capacitor array: each upper and lower pair on a diagonal, bottom plates merged on VSS
 set cap_pairs {}
 set cap_single {}
 set done {}
@@ -563,7 +619,6 @@ foreach name $capacitors {
         lappend cap_single $name
     }
 }
-set columns [expr {[llength $cap_pairs] + [llength $cap_single]}]
 set cap_slots {}
 set index 0
 foreach pair $cap_pairs {
@@ -575,135 +630,208 @@ foreach name $cap_single {
     lappend cap_slots [list $name $index 0]
     incr index
 }
-set channel2_extra {}
-foreach name $capacitors {
-    foreach net [dict get [dict get $device_by_name $name] nets] {
-        if {$net ni $channel2_extra} { lappend channel2_extra $net }
-    }
-}
-if {[llength $capacitors] > 0 && "VSS" ni $channel2_extra} { lappend channel2_extra VSS }
-
-set channel2_nets [order_tracks [channel_nets $row2_terminals $channel2_extra] {VDD VSS}]
-set channel2_base [expr {$row2_top + $channel_margin}]
-set index 0
-foreach net $channel2_nets {
-    dict set track_y 2,$net [expr {$channel2_base + $channel_margin + $index * $track_pitch}]
-    incr index
-}
-set channel2_top [expr {$channel2_base + 2 * $channel_margin + ([llength $channel2_nets] - 1) * $track_pitch}]
-
-# straps: metal 2 from each terminal up to its net's metal 3 track
-set track_span [dict create]
-proc extend_track {key x} {
-    global track_span
-    if {[dict exists $track_span $key]} {
-        lassign [dict get $track_span $key] a b
-        dict set track_span $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else {
-        dict set track_span $key [list $x $x]
-    }
-}
-
-proc strap_terminals {terminal_list channel} {
-    global track_y
-    foreach terminal $terminal_list {
-        lassign $terminal net x y kind
-        set ty [dict get $track_y $channel,$net]
-        if {$kind eq "m1"} { via_m1_m2 $x $y }
-        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
-        via_m2_m3 $x $ty
-        extend_track $channel,$net $x
-    }
-}
-strap_terminals $row1_terminals 1
-strap_terminals $row2_terminals 2
-
-# capacitors, their top plates brought down on metal 4 to channel 2
+set cap_columns $index
 set cap_w 28.56
 set cap_h 27.1
 set cap_gap 4.0
-set cap_left 2.0
-set cap_bottom [expr {$channel2_top + 3.0}]
-set cap_index 0
+set cap_row_gap 1.5
+
+set cap_nets {}
+foreach name $capacitors {
+    lassign [dict get [dict get $device_by_name $name] nets] top bottom
+    if {$bottom ne "VSS"} { fail "$name: bottom plate on $bottom, the array expects VSS" }
+    lappend cap_nets $top
+}
+set sum 0.0
+set count 0
+foreach terminal $planned {
+    if {[lindex $terminal 0] in $cap_nets} {
+        set sum [expr {$sum + [lindex $terminal 1]}]
+        incr count
+    }
+}
+set array_width [expr {$cap_columns * $cap_w + ($cap_columns - 1) * $cap_gap}]
+set array_left [expr {$count > 0 ? max(4.0, $sum / $count - $array_width / 2.0) : 4.0}]
+proc cap_column_left {column} {
+    global array_left cap_w cap_gap
+    return [expr {$array_left + $column * ($cap_w + $cap_gap)}]
+}
+
+# metal 4 verticals: capacitor straps, then one for each net on both channels
+set m4_used {}
+set cap_straps {}
 foreach slot $cap_slots {
     lassign $slot name column row
+    set x [expr {[cap_column_left $column] - 1.0 - $row * 1.2}]
+    lappend cap_straps $x
+    lappend m4_used $x
+}
+set finger_x [expr {$cap_columns > 1 ? [cap_column_left 1] - $cap_gap / 2.0 : [cap_column_left 0] + $cap_w / 2.0}]
+
+set spans [dict create]
+proc extend {key x} {
+    global spans
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] a b
+        dict set spans $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set spans $key [list $x $x]
+    }
+}
+foreach terminal $planned {
+    lassign $terminal net x y kind row
+    extend $row,$net $x
+}
+foreach slot $cap_slots x $cap_straps {
+    extend 2,[lindex [dict get [dict get $device_by_name [lindex $slot 0]] nets] 0] $x
+}
+if {[llength $capacitors] > 0} { extend 2,VSS $finger_x }
+
+set cross {}
+foreach key [dict keys $spans] {
+    lassign [split $key ,] channel net
+    if {$channel != 1 || ![dict exists $spans 2,$net]} continue
+    set xs {}
+    foreach terminal $planned {
+        if {[lindex $terminal 0] eq $net} { lappend xs [lindex $terminal 1] }
+    }
+    set xs [lsort -real $xs]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$middle + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 1.0}]
+        set free 1
+        foreach used $m4_used {
+            if {abs($used - $x) < 1.0} { set free 0; break }
+        }
+        if {$free} break
+    }
+    if {!$free} { fail "no free metal 4 column for $net" }
+    lappend m4_used $x
+    lappend cross [list $net $x]
+    extend 1,$net $x
+    extend 2,$net $x
+}
+
+# tracks: nets whose spans do not overlap share a height; VSS has the top of channel 2 alone
+set track_pitch 1.0
+set track_width 0.4
+set channel_margin 1.0
+proc pack {channel keep_top} {
+    global spans
+    set items {}
+    foreach key [dict keys $spans] {
+        lassign [split $key ,] c net
+        if {$c != $channel || $net eq $keep_top} continue
+        lappend items [list $net {*}[dict get $spans $key]]
+    }
+    set rows {}
+    set place [dict create]
+    foreach item [lsort -real -index 1 $items] {
+        lassign $item net left right
+        set chosen -1
+        for {set r 0} {$r < [llength $rows]} {incr r} {
+            if {[lindex $rows $r] + 1.5 < $left} { set chosen $r; break }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $rows]
+            lappend rows $right
+        } else {
+            lset rows $chosen $right
+        }
+        dict set place $net $chosen
+    }
+    if {$keep_top ne "" && [dict exists $spans $channel,$keep_top]} {
+        dict set place $keep_top [llength $rows]
+        lappend rows 0
+    }
+    return [list $place [llength $rows]]
+}
+lassign [pack 1 ""] place1 rows1
+lassign [pack 2 [expr {[llength $capacitors] > 0 ? "VSS" : ""}]] place2 rows2
+
+# heights
+set row1_y 0.0
+set row1_top [expr {$row1_y + $row1_half + $ring_width}]
+set channel1_base [expr {$row1_top + $channel_margin}]
+set channel1_top [expr {$channel1_base + 2 * $channel_margin + max(0, $rows1 - 1) * $track_pitch}]
+set row2_reach [expr {max($row2_half + $ring_width + 0.2, $own_half + 0.5)}]
+set row2_y [expr {$channel1_top + $channel_margin + $row2_reach}]
+set channel2_base [expr {$row2_y + $row2_reach + $channel_margin}]
+set channel2_top [expr {$channel2_base + 2 * $channel_margin + max(0, $rows2 - 1) * $track_pitch}]
+set track_y [dict create]
+foreach {channel place base} [list 1 $place1 $channel1_base 2 $place2 $channel2_base] {
+    foreach net [dict keys $place] {
+        dict set track_y $channel,$net [expr {$base + $channel_margin + [dict get $place $net] * $track_pitch}]
+    }
+}
+
+# draw
+set drawing 1
+set terminals [place_all $row1_y $row2_y]
+
+foreach terminal $terminals {
+    lassign $terminal net x y kind row
+    set ty [dict get $track_y $row,$net]
+    if {$kind eq "m1"} { via_m1_m2 $x $y }
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+    via_m2_m3 $x $ty
+}
+
+foreach key [dict keys $spans] {
+    lassign [dict get $spans $key] x1 x2
+    set y [dict get $track_y $key]
+    rect metal3 [expr {$x1 - 0.4}] [expr {$y - $track_width / 2.0}] [expr {$x2 + 0.4}] [expr {$y + $track_width / 2.0}]
+}
+
+foreach item $cross {
+    lassign $item net x
+    set y1 [dict get $track_y 1,$net]
+    set y2 [dict get $track_y 2,$net]
+    rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    via_m3_m4 $x $y1
+    via_m3_m4 $x $y2
+}
+
+# capacitors, top plates brought down on metal 4 beside each column
+set cap_bottom [expr {$channel2_top + 3.0}]
+foreach slot $cap_slots strap_x $cap_straps {
+    lassign $slot name column row
     set device [dict get $device_by_name $name]
-    set cx [expr {$cap_left + $cap_gap + $column * ($cap_w + $cap_gap) + $cap_w / 2.0}]
-    set cy [expr {$cap_bottom + $row * ($cap_h + 1.5) + $cap_h / 2.0}]
+    set cx [expr {[cap_column_left $column] + $cap_w / 2.0}]
+    set cy [expr {$cap_bottom + $row * ($cap_h + $cap_row_gap) + $cap_h / 2.0}]
     box_um [expr {$cx - $cap_w / 2.0}] [expr {$cy - $cap_h / 2.0}] [expr {$cx - $cap_w / 2.0}] [expr {$cy - $cap_h / 2.0}]
-    magic::gencell sky130::[dict get $device model] ${name}_0 \
-        w [dict get $device w] l [dict get $device l]
+    magic::gencell sky130::[dict get $device model] ${name}_0 w [dict get $device w] l [dict get $device l]
     select cell ${name}_0
     lassign [box values] x1 y1 x2 y2
     if {abs([magic::i2u $x2] - [magic::i2u $x1] - $cap_w) > 0.01 || abs([magic::i2u $y2] - [magic::i2u $y1] - $cap_h) > 0.01} {
         fail "$name is not the $cap_w x $cap_h um capacitor this array is drawn for"
     }
     select clear
-
-    lassign [dict get $device nets] top bottom
-    if {$bottom ne "VSS"} { fail "$name: bottom plate on $bottom, the array expects VSS" }
-    set strap_x [expr {$cx - $cap_w / 2.0 - 1.0 - $row * 1.2}]
-    set ty [dict get $track_y 2,$top]
+    set ty [dict get $track_y 2,[lindex [dict get $device nets] 0]]
     rect metal4 [expr {$cx - 0.73}] [expr {$cy - 0.3}] [expr {$strap_x - 0.25}] [expr {$cy + 0.3}]
     rect metal4 [expr {$strap_x - 0.25}] $cy [expr {$strap_x + 0.25}] $ty
     via_m3_m4 $strap_x $ty
-    extend_track 2,$top $strap_x
-    incr cap_index
 }
 if {[llength $cap_slots] > 0} {
-    set plane_x1 [expr {$cap_left + $cap_gap}]
-    set plane_x2 [expr {$plane_x1 + $columns * $cap_w + ($columns - 1) * $cap_gap}]
-    set plane_y2 [expr {$cap_bottom + 2 * $cap_h + 1.5}]
-    rect metal3 $plane_x1 $cap_bottom $plane_x2 $plane_y2
-    set finger_x [expr {$plane_x1 + $cap_w + $cap_gap / 2.0}]
+    set rows [expr {[llength $cap_pairs] > 0 ? 2 : 1}]
+    set plane_top [expr {$cap_bottom + $rows * $cap_h + ($rows - 1) * $cap_row_gap}]
+    rect metal3 $array_left $cap_bottom [expr {$array_left + $array_width}] $plane_top
     set vss_y [dict get $track_y 2,VSS]
     rect metal3 [expr {$finger_x - 1.0}] $vss_y [expr {$finger_x + 1.0}] $cap_bottom
-    extend_track 2,VSS $finger_x
 }
 
-# spine: nets on both channels joined on metal 2 right of the rows
-set spine_x [expr {max($row1_right, $row2_right) + 2.0}]
-foreach net $channel1_nets {
-    if {$net ni $channel2_nets} continue
-    set y1 [dict get $track_y 1,$net]
-    set y2 [dict get $track_y 2,$net]
-    rect metal2 [expr {$spine_x - 0.1}] $y1 [expr {$spine_x + 0.1}] $y2
-    via_m2_m3 $spine_x $y1
-    via_m2_m3 $spine_x $y2
-    extend_track 1,$net $spine_x
-    extend_track 2,$net $spine_x
-    set spine_x [expr {$spine_x + 1.0}]
-}
-
-# ports labelled on their tracks, left of every strap
-set label_x -2.0
-foreach port $ports {
-    if {[dict exists $track_y 1,$port]} {
-        set key 1,$port
-    } elseif {[dict exists $track_y 2,$port]} {
-        set key 2,$port
-    } else {
-        fail "port $port reaches no device"
-    }
-    extend_track $key $label_x
-    set y [dict get $track_y $key]
-    box_um [expr {$label_x - 0.2}] [expr {$y - 0.2}] [expr {$label_x + 0.2}] [expr {$y + 0.2}]
-    label $port c metal3
-}
-
-foreach key [dict keys $track_span] {
-    lassign [dict get $track_span $key] x1 x2
-    set y [dict get $track_y $key]
-    rect metal3 [expr {$x1 - 0.2}] [expr {$y - $track_width / 2.0}] [expr {$x2 + 0.2}] [expr {$y + $track_width / 2.0}]
-}
-
-# port order of the schematic
+# ports, labelled at the left end of their tracks in the schematic's order
 set index 1
 foreach port $ports {
-    select clear
-    set key [expr {[dict exists $track_y 1,$port] ? "1,$port" : "2,$port"}]
+    set key ""
+    foreach channel {1 2} {
+        if {$key eq "" && [dict exists $spans $channel,$port]} { set key $channel,$port }
+    }
+    if {$key eq ""} { fail "port $port reaches no device" }
+    set x [expr {[lindex [dict get $spans $key] 0] - 0.05}]
     set y [dict get $track_y $key]
-    box_um [expr {$label_x - 0.2}] [expr {$y - 0.2}] [expr {$label_x + 0.2}] [expr {$y + 0.2}]
+    box_um [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    label $port c metal3
     port make $index
     incr index
 }
@@ -711,7 +839,7 @@ select clear
 
 # write
 file mkdir [file dirname $gds_path]
-puts "layout: [llength $devices] devices, [llength $nunits] + [llength $punits] row units, [llength $well_order] isolated wells, [llength $capacitors] capacitors"
+puts "layout: [llength $devices] devices in [llength $slice_list] slices, [llength $capacitors] capacitors, channels of $rows1 and $rows2 tracks"
 gds write $gds_path
 if {![file exists $gds_path]} { fail "no GDS written to $gds_path" }
 puts "layout: wrote $gds_path"

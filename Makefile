@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending tools layout
+.PHONY: sim test pytest signoff pending tools layout layout-png
 
 tools:
 	@for tool in ngspice $(SIGNOFF) $(PYTHON); do \
@@ -40,6 +40,11 @@ layout:
 	  || { tail -5 build/gds/ronzgf_biquad_2p1z.log; exit 1; }
 	@test -s build/gds/ronzgf_biquad_2p1z.gds || { echo "make: layout wrote no GDS" >&2; exit 1; }
 	@grep "^layout:" build/gds/ronzgf_biquad_2p1z.log
+
+# doc/ronzgf_biquad_2p1z.png is generated from the GDS, by a Python that has the klayout module
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py
 
 test: pytest layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \

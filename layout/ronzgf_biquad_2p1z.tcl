@@ -713,7 +713,7 @@ foreach key [dict keys $spans] {
 }
 
 # tracks: nets whose spans do not overlap share a height; VSS has the top of channel 2 alone
-set track_pitch 1.0
+set track_pitch 1.6
 set track_width 0.4
 set channel_margin 1.0
 proc pack {channel keep_top} {

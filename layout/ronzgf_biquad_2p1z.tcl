@@ -602,6 +602,14 @@ set drawing 0
 set planned [place_all 0.0 0.0]
 
 # capacitor array: each upper and lower pair on a diagonal, bottom plates merged on VSS
+# capacitor units, m of them for each capacitor
+proc cap_units {name} {
+    global device_by_name
+    set device [dict get $device_by_name $name]
+    set units {}
+    for {set i 0} {$i < [dict get $device m]} {incr i} { lappend units [list ${name}_$i $name] }
+    return $units
+}
 set cap_pairs {}
 set cap_single {}
 set done {}
@@ -609,30 +617,39 @@ foreach name $capacitors {
     if {$name in $done} continue
     set lower [partner_of $name $capacitors]
     set upper [upper_of $name $capacitors]
+    if {$upper ne ""} { lassign [list $upper $name] name lower }
     if {$lower ne ""} {
-        lappend cap_pairs [list $name $lower]
+        foreach a [cap_units $name] b [cap_units $lower] {
+            if {$a eq "" || $b eq ""} { fail "$name and $lower differ in m" }
+            lappend cap_pairs [list $a $b]
+        }
         lappend done $name $lower
-    } elseif {$upper ne ""} {
-        lappend cap_pairs [list $upper $name]
-        lappend done $upper $name
     } else {
-        lappend cap_single $name
+        lappend cap_single {*}[cap_units $name]
+        lappend done $name
     }
 }
 set cap_slots {}
 set index 0
 foreach pair $cap_pairs {
     lassign $pair upper lower
-    lappend cap_slots [list $upper $index 0] [list $lower [expr {[llength $cap_pairs] - 1 - $index}] 1]
+    lappend cap_slots [list {*}$upper $index 0] [list {*}$lower [expr {[llength $cap_pairs] - 1 - $index}] 1]
     incr index
 }
-foreach name $cap_single {
-    lappend cap_slots [list $name $index 0]
+foreach unit $cap_single {
+    lappend cap_slots [list {*}$unit $index 0]
     incr index
 }
 set cap_columns $index
-set cap_w 28.56
-set cap_h 27.1
+
+# the generated capacitor is 1.86 um wider and 0.4 um taller than its plate
+set cap_w 0.0
+set cap_h 0.0
+foreach name $capacitors {
+    set device [dict get $device_by_name $name]
+    set cap_w [expr {max($cap_w, [dict get $device w] + 1.86)}]
+    set cap_h [expr {max($cap_h, [dict get $device l] + 0.4)}]
+}
 set cap_gap 4.0
 set cap_row_gap 1.5
 
@@ -661,7 +678,7 @@ proc cap_column_left {column} {
 set m4_used {}
 set cap_straps {}
 foreach slot $cap_slots {
-    lassign $slot name column row
+    lassign $slot unit name column row
     set x [expr {[cap_column_left $column] - 1.0 - $row * 1.2}]
     lappend cap_straps $x
     lappend m4_used $x
@@ -683,7 +700,7 @@ foreach terminal $planned {
     extend $row,$net $x
 }
 foreach slot $cap_slots x $cap_straps {
-    extend 2,[lindex [dict get [dict get $device_by_name [lindex $slot 0]] nets] 0] $x
+    extend 2,[lindex [dict get [dict get $device_by_name [lindex $slot 1]] nets] 0] $x
 }
 if {[llength $capacitors] > 0} { extend 2,VSS $finger_x }
 
@@ -795,16 +812,18 @@ foreach item $cross {
 # capacitors, top plates brought down on metal 4 beside each column
 set cap_bottom [expr {$channel2_top + 3.0}]
 foreach slot $cap_slots strap_x $cap_straps {
-    lassign $slot name column row
+    lassign $slot unit name column row
     set device [dict get $device_by_name $name]
+    set w [expr {[dict get $device w] + 1.86}]
+    set h [expr {[dict get $device l] + 0.4}]
     set cx [expr {[cap_column_left $column] + $cap_w / 2.0}]
     set cy [expr {$cap_bottom + $row * ($cap_h + $cap_row_gap) + $cap_h / 2.0}]
-    box_um [expr {$cx - $cap_w / 2.0}] [expr {$cy - $cap_h / 2.0}] [expr {$cx - $cap_w / 2.0}] [expr {$cy - $cap_h / 2.0}]
-    magic::gencell sky130::[dict get $device model] ${name}_0 w [dict get $device w] l [dict get $device l]
-    select cell ${name}_0
+    box_um [expr {$cx - $w / 2.0}] [expr {$cy - $h / 2.0}] [expr {$cx - $w / 2.0}] [expr {$cy - $h / 2.0}]
+    magic::gencell sky130::[dict get $device model] $unit w [dict get $device w] l [dict get $device l]
+    select cell $unit
     lassign [box values] x1 y1 x2 y2
-    if {abs([magic::i2u $x2] - [magic::i2u $x1] - $cap_w) > 0.01 || abs([magic::i2u $y2] - [magic::i2u $y1] - $cap_h) > 0.01} {
-        fail "$name is not the $cap_w x $cap_h um capacitor this array is drawn for"
+    if {abs([magic::i2u $x2] - [magic::i2u $x1] - $w) > 0.01 || abs([magic::i2u $y2] - [magic::i2u $y1] - $h) > 0.01} {
+        fail "$name is not drawn [format %.2f $w] x [format %.2f $h] um as this array expects"
     }
     select clear
     set ty [dict get $track_y 2,[lindex [dict get $device nets] 0]]

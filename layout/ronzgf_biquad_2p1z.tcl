@@ -459,6 +459,7 @@ proc tapped_width {units} {
         }
         set width [expr {$width + $w + 0.6}]
     }
+    if {$width - $last_tap <= 7.0} { return [expr {$width - 0.6}] }
     return [expr {$width + $tap_width}]
 }
 
@@ -480,6 +481,9 @@ proc place_tapped {units x0 cy half diff cont net row} {
         place_unit $unit [expr {$x + $width / 2.0}] $cy $row
         set x [expr {$x + $width + 0.6}]
     }
+
+    # a short well needs no second strip, and its p-well junction loads the body net
+    if {$x - $last_tap <= 7.0} { return [expr {$x - 0.6}] }
     tap_strip [expr {$x + $tap_width / 2.0}] $y1 $y2 $diff $cont $net $row
     return [expr {$x + $tap_width}]
 }

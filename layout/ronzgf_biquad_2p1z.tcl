@@ -488,20 +488,36 @@ proc place_tapped {units x0 cy half diff cont net row} {
     return [expr {$x + $tap_width}]
 }
 
-# an isolated p-well: deep n-well, its n-well ring on VDD, p-tap strips on the body net
-proc well_width {units} {
-    global dnwell_grow well_ring
-    return [expr {[tapped_width $units] + 2 * ($dnwell_grow + $well_ring)}]
+# the isolated p-wells of a slice: one deep n-well, its n-well ring on VDD, and an
+# n-well strip between neighbouring p-wells, each p-well with p-tap strips on its body net
+set strip_width 1.3
+set strip_clear 0.42
+
+proc wells_width {wells} {
+    global dnwell_grow well_ring strip_width strip_clear
+    set width [expr {2 * ($dnwell_grow + $well_ring)}]
+    foreach well $wells { set width [expr {$width + [tapped_width [lindex $well 1]]}] }
+    return [expr {$width + ([llength $wells] - 1) * ($strip_width + 2 * $strip_clear)}]
 }
 
-proc place_well {body units x0 cy half row} {
-    global dnwell_grow well_ring terminals drawing
-    set inner [expr {$x0 + $well_ring + $dnwell_grow}]
-    set end [place_tapped $units $inner $cy $half psubdiff psubdiffcont $body $row]
-    set x1 [expr {$inner - $dnwell_grow}]
-    set x2 [expr {$end + $dnwell_grow}]
+proc place_wells {wells x0 cy half row} {
+    global dnwell_grow well_ring strip_width strip_clear terminals drawing
     set y1 [expr {$cy - $half - $dnwell_grow}]
     set y2 [expr {$cy + $half + $dnwell_grow}]
+    set x [expr {$x0 + $well_ring + $dnwell_grow}]
+    set index 0
+    foreach well $wells {
+        lassign $well body units
+        if {$index > 0} {
+            rect nwell [expr {$x - $strip_clear - $strip_width}] [expr {$y1 - $well_ring}] \
+                [expr {$x - $strip_clear}] [expr {$y2 + $well_ring}]
+        }
+        set end [place_tapped $units $x $cy $half psubdiff psubdiffcont $body $row]
+        set x [expr {$end + 2 * $strip_clear + $strip_width}]
+        incr index
+    }
+    set x1 [expr {$x0 + $well_ring}]
+    set x2 [expr {$end + $dnwell_grow}]
     if {$drawing} {
         box_um $x1 $y1 $x2 $y2
         sky130::deep_nwell_draw
@@ -547,8 +563,8 @@ set slice_plan {}
 set x $slice_x0
 foreach slice $slice_list {
     set row1 [units_width [dict get $slice nunits]]
-    foreach well [dict get $slice wells] {
-        set row1 [expr {$row1 + $well_gap + [well_width [lindex $well 1]]}]
+    if {[llength [dict get $slice wells]] > 0} {
+        set row1 [expr {$row1 + $well_gap + [wells_width [dict get $slice wells]]}]
         set row1 [expr {$row1 + ($dnwell_space - 2 * $well_ring - $well_gap)}]
     }
     set row2 [units_width [dict get $slice punits]]
@@ -569,10 +585,8 @@ proc place_all {row1_y row2_y} {
     set ring [list $x1 [expr {$row1_y - $row1_half - $ring_width}] $x2 [expr {$row1_y + $row1_half + $ring_width}]]
     foreach slice $slice_list x0 $slice_plan {
         set x [place_units [dict get $slice nunits] $x0 $row1_y 1]
-        foreach well [dict get $slice wells] {
-            lassign $well body units
-            set x [place_well $body $units [expr {$x + $well_gap}] $row1_y $well_half 1]
-            set x [expr {$x + $dnwell_space - 2 * $well_ring - $well_gap}]
+        if {[llength [dict get $slice wells]] > 0} {
+            set x [place_wells [dict get $slice wells] [expr {$x + $well_gap}] $row1_y $well_half 1]
         }
     }
     tap_ring {*}$ring psubdiff psubdiffcont

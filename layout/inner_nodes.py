@@ -146,14 +146,16 @@ def budget_table(halves, capacitor_sets, node_cap, node_current_of, wiring):
             raise InputError(f"no capacitor node in the {half} half")
         c = sum(caps) / len(caps)
         total = 0.0
+        wired = 0.0
         for node in nodes:
             current = node_current_of[node]
             if current <= 0:
                 raise InputError(f"{node} carries no current, so its pole is undefined")
             term = node_cap[node] / c * IO / current
             total += term
+            wired += wiring.get(node, 0.0) / c * IO / current
             rows.append((half, node, node_cap[node], wiring.get(node, 0.0), current, term))
-        sums[half] = (c, total)
+        sums[half] = (c, total, wired)
     return rows, sums
 
 
@@ -205,9 +207,10 @@ def main():
     for half, node, cap, wire, current, term in rows:
         print(f"| {half} | {node} | {cap * 1e15:.1f} | {wire * 1e15:.1f} | {current * 1e9:.2f} | {term:.5f} |")
     print()
-    for half, (c, total) in sums.items():
+    for half, (c, total, wired) in sums.items():
         verdict = "within" if total <= BUDGET else "over"
-        print(f"{half}: C = {c * 1e12:.3f} pF, sum = {total:.5f} = 1/{1 / total:.0f}, {verdict} the budget of 1/130")
+        print(f"{half}: C = {c * 1e12:.3f} pF, sum = {total:.5f} = 1/{1 / total:.0f} ({wired:.5f} of it from wiring),"
+              f" {verdict} the budget of 1/130")
 
 
 def dut_ports(bench_text):

@@ -52,8 +52,9 @@ def test_budget_sums_each_half():
     capacitors = {"upper": ["bp_u"], "lower": ["bp_l"]}
     caps = {"ru1": 15e-15, "rl1": 30e-15, "bp_u": 2e-12, "bp_l": 2e-12}
     currents = {"ru1": 1.5e-9, "rl1": 3e-9}
-    rows, sums = inner_nodes.budget_table(halves, capacitors, caps, currents, {})
+    rows, sums = inner_nodes.budget_table(halves, capacitors, caps, currents, {"ru1": 5e-15})
     assert sums["upper"][1] == pytest.approx(15e-15 / 2e-12)
+    assert sums["upper"][2] == pytest.approx(5e-15 / 2e-12)
     assert sums["lower"][1] == pytest.approx(15e-15 / 2e-12)
     assert len(rows) == 2
 

@@ -18,15 +18,14 @@ proc fail {message} {
 
 # netlist reader
 
+# sizes in um, as the kit's netlists give them, or in metres with a scale suffix
 proc number {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1 m 1e-3}
-    if {[regexp -nocase {^([-+0-9.eE]+)([fpnum]?)$} $text -> value suffix]} {
-        if {$suffix eq ""} { return [expr {double($value)}] }
-        set factor [dict get $scale [string tolower $suffix]]
-        if {[string tolower $suffix] eq "m"} { set factor 1e-3 }
-        return [expr {$value * $factor}]
+    set to_um {f 1e-9 p 1e-6 n 1e-3 u 1 m 1e3}
+    if {![regexp -nocase {^([-+0-9.eE]+)([fpnum]?)$} $text -> value suffix]} {
+        fail "cannot read number '$text'"
     }
-    fail "cannot read number '$text'"
+    if {$suffix eq ""} { return [expr {double($value)}] }
+    return [expr {$value * [dict get $to_um [string tolower $suffix]]}]
 }
 
 proc read_netlist {path cell} {
@@ -342,31 +341,6 @@ foreach key [lsort -integer [dict keys $slices]] {
     lappend slice_list [dict create nunits [interleave $nsub] wells $wells punits [interleave $pvdd]]
 }
 
-# dummies at both ends of each row, every terminal on the rail
-proc dummy_like {unit rail side} {
-    return [dict create name XDUMMY_[string tolower $rail]_$side model [dict get $unit model] \
-        w [dict get $unit w] l [dict get $unit l] nets [list $rail $rail $rail $rail]]
-}
-foreach {field rail} {nunits VSS punits VDD} {
-    set first -1
-    set last -1
-    for {set i 0} {$i < [llength $slice_list]} {incr i} {
-        if {[llength [dict get [lindex $slice_list $i] $field]] > 0} {
-            if {$first < 0} { set first $i }
-            set last $i
-        }
-    }
-    if {$first < 0} continue
-    set slice [lindex $slice_list $first]
-    set units [dict get $slice $field]
-    dict set slice $field [linsert $units 0 [dummy_like [lindex $units 0] $rail left]]
-    lset slice_list $first $slice
-    set slice [lindex $slice_list $last]
-    set units [dict get $slice $field]
-    dict set slice $field [concat $units [list [dummy_like [lindex $units end] $rail right]]]
-    lset slice_list $last $slice
-}
-
 # placement
 
 load $cell
@@ -557,6 +531,133 @@ foreach body [dict keys $own_bodies] {
     set own_x [expr {$own_x + [tapped_width $units] + 1.0 + 2.0}]
 }
 set slice_x0 [expr {$own_x + ($own_x > 0 ? 0.5 : 0) + $ring_width + 0.2}]
+
+# slice order: the one with the shortest spans of the inner nets, because their wiring
+# adds excess phase in the loops, with capacitor plates, ports and bias lines at a tenth
+proc slice_width {slice} {
+    global well_gap dnwell_space well_ring
+    set row1 [units_width [dict get $slice nunits]]
+    if {[llength [dict get $slice wells]] > 0} {
+        set row1 [expr {$row1 + $well_gap + [wells_width [dict get $slice wells]]}]
+        set row1 [expr {$row1 + ($dnwell_space - 2 * $well_ring - $well_gap)}]
+    }
+    return [expr {max($row1, [units_width [dict get $slice punits]])}]
+}
+
+proc slice_nets {slice} {
+    set units [concat [dict get $slice nunits] [dict get $slice punits]]
+    foreach well [dict get $slice wells] { lappend units {*}[lindex $well 1] }
+    set nets {}
+    foreach unit $units {
+        foreach net [lrange [dict get $unit nets] 0 2] {
+            if {$net ni $nets} { lappend nets $net }
+        }
+    }
+    return $nets
+}
+
+set paired_channel {}
+set shared_channel {}
+set plates {}
+foreach device $devices {
+    set name [dict get $device name]
+    lassign [dict get $device nets] drain gate source
+    if {[class_of $name] eq "cap"} {
+        lappend plates $drain
+    } elseif {[partner_of $name $names] ne "" || [upper_of $name $names] ne ""} {
+        lappend paired_channel $drain $source
+    } else {
+        lappend shared_channel $drain $source
+    }
+}
+proc net_weight {net} {
+    global ports plates paired_channel shared_channel
+    if {$net in {VDD VSS}} { return 0.0 }
+    if {$net in $ports || $net in $plates || $net in $shared_channel || $net ni $paired_channel} { return 0.1 }
+    return 1.0
+}
+
+proc order_cost {order widths nets_of} {
+    global slice_gap
+    set x 0.0
+    set reach [dict create]
+    foreach index $order {
+        set centre [expr {$x + [lindex $widths $index] / 2.0}]
+        foreach net [lindex $nets_of $index] {
+            if {[dict exists $reach $net]} {
+                lassign [dict get $reach $net] low high
+                dict set reach $net [list [expr {min($low, $centre)}] [expr {max($high, $centre)}]]
+            } else {
+                dict set reach $net [list $centre $centre]
+            }
+        }
+        set x [expr {$x + [lindex $widths $index] + $slice_gap}]
+    }
+    set cost 0.0
+    foreach net [dict keys $reach] {
+        lassign [dict get $reach $net] low high
+        set cost [expr {$cost + [net_weight $net] * ($high - $low)}]
+    }
+    return $cost
+}
+
+proc permutations {items} {
+    if {[llength $items] <= 1} { return [list $items] }
+    set result {}
+    foreach item $items {
+        set rest [lsearch -all -inline -not -exact $items $item]
+        foreach tail [permutations $rest] { lappend result [concat [list $item] $tail] }
+    }
+    return $result
+}
+
+set widths {}
+set nets_of {}
+foreach slice $slice_list {
+    lappend widths [slice_width $slice]
+    lappend nets_of [slice_nets $slice]
+}
+set identity {}
+for {set i 0} {$i < [llength $slice_list]} {incr i} { lappend identity $i }
+set best $identity
+if {[llength $slice_list] <= 7} {
+    set best_cost [order_cost $identity $widths $nets_of]
+    foreach order [permutations $identity] {
+        set cost [order_cost $order $widths $nets_of]
+        if {$cost < $best_cost - 1e-6} {
+            set best $order
+            set best_cost $cost
+        }
+    }
+}
+set ordered {}
+foreach index $best { lappend ordered [lindex $slice_list $index] }
+set slice_list $ordered
+
+# dummies at both ends of each row, every terminal on the rail
+proc dummy_like {unit rail side} {
+    return [dict create name XDUMMY_[string tolower $rail]_$side model [dict get $unit model] \
+        w [dict get $unit w] l [dict get $unit l] nets [list $rail $rail $rail $rail]]
+}
+foreach {field rail} {nunits VSS punits VDD} {
+    set first -1
+    set last -1
+    for {set i 0} {$i < [llength $slice_list]} {incr i} {
+        if {[llength [dict get [lindex $slice_list $i] $field]] > 0} {
+            if {$first < 0} { set first $i }
+            set last $i
+        }
+    }
+    if {$first < 0} continue
+    set slice [lindex $slice_list $first]
+    set units [dict get $slice $field]
+    dict set slice $field [linsert $units 0 [dummy_like [lindex $units 0] $rail left]]
+    lset slice_list $first $slice
+    set slice [lindex $slice_list $last]
+    set units [dict get $slice $field]
+    dict set slice $field [concat $units [list [dummy_like [lindex $units end] $rail right]]]
+    lset slice_list $last $slice
+}
 
 # slice positions, each as wide as its wider row
 set slice_plan {}
@@ -876,7 +977,7 @@ select clear
 
 # write
 file mkdir [file dirname $gds_path]
-puts "layout: [llength $devices] devices in [llength $slice_list] slices, [llength $capacitors] capacitors, channels of $rows1 and $rows2 tracks"
+puts "layout: [llength $devices] devices in [llength $slice_list] slices (netlist sections in the order $best), [llength $capacitors] capacitors, channels of $rows1 and $rows2 tracks"
 gds write $gds_path
 if {![file exists $gds_path]} { fail "no GDS written to $gds_path" }
 puts "layout: wrote $gds_path"

@@ -803,6 +803,9 @@ foreach slot $cap_slots {
     lappend m4_used $x
 }
 set finger_x [expr {$cap_columns > 1 ? [cap_column_left 1] - $cap_gap / 2.0 : [cap_column_left 0] + $cap_w / 2.0}]
+if {[llength $capacitors] > 0} {
+    lappend m4_used [expr {$finger_x - 1.0}] $finger_x [expr {$finger_x + 1.0}]
+}
 
 set spans [dict create]
 proc extend {key x} {
@@ -821,7 +824,11 @@ foreach terminal $planned {
 foreach slot $cap_slots x $cap_straps {
     extend 2,[lindex [dict get [dict get $device_by_name [lindex $slot 1]] nets] 0] $x
 }
-if {[llength $capacitors] > 0} { extend 2,VSS $finger_x }
+# the track runs past both sides of the 2 um plate finger, so no notch is left at its foot
+if {[llength $capacitors] > 0} {
+    extend 2,VSS [expr {$finger_x - 1.5}]
+    extend 2,VSS [expr {$finger_x + 1.5}]
+}
 
 set cross {}
 foreach key [dict keys $spans] {

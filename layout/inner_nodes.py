@@ -159,60 +159,6 @@ def budget_table(halves, capacitor_sets, node_cap, node_current_of, wiring):
     return rows, sums
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--extracted", default=f"build/extracted/{CELL}.spice")
-    parser.add_argument("--schematic", default=f"cells/{CELL}.spice")
-    parser.add_argument("--bench", default="benches/biquad_2p1z.sp")
-    args = parser.parse_args()
-
-    try:
-        for path in (args.extracted, args.schematic, args.bench):
-            if not Path(path).is_file():
-                raise InputError(f"{path} is missing (signoff extract writes the extracted netlist)")
-        ports, devices, wiring = read_subckt(Path(args.extracted).read_text())
-        schematic_ports, schematic_devices, _ = read_subckt(Path(args.schematic).read_text())
-        halves, capacitor_nodes = inner_nodes(schematic_ports, schematic_devices)
-        capacitor_sets = capacitor_halves(schematic_devices)
-        nodes = halves["upper"] + halves["lower"]
-        probes = nodes + capacitor_nodes
-        missing = [node for node in nodes + capacitor_nodes if not any(node in n for _, n, _ in devices)]
-        if missing:
-            raise InputError(f"nets of the schematic missing in the extraction: {', '.join(missing)}")
-
-        with tempfile.TemporaryDirectory() as folder:
-            deck, net, nets = build_deck(Path(args.bench).read_text(), Path(args.extracted).read_text(),
-                                         ports, devices, probes, folder)
-            deck_path = Path(folder) / "inner_nodes.sp"
-            deck_path.write_text(deck)
-            try:
-                run = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder,
-                                     capture_output=True, text=True, timeout=600)
-            except FileNotFoundError:
-                raise InputError("ngspice not found") from None
-            output = run.stdout + run.stderr
-            if run.returncode != 0 or re.search(r"^\s*error", output, flags=re.M | re.I):
-                raise InputError(f"ngspice failed:\n{output[-2000:]}")
-            currents, voltages, admittance = parse_output(run.stdout, devices, probes, net, nets)
-
-        node_cap = {node: admittance[node][1] / (2 * math.pi * FREQUENCY) for node in probes}
-        current_of = {node: node_current(node, devices, currents, voltages) for node in nodes}
-        rows, sums = budget_table(halves, capacitor_sets, node_cap, current_of, wiring_per_net(wiring))
-    except InputError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        sys.exit(1)
-
-    print("| Half | Node | Cn (fF) | of it wiring (fF) | In (nA) | (Cn/C)(Io/In) |")
-    print("|---|---|---|---|---|---|")
-    for half, node, cap, wire, current, term in rows:
-        print(f"| {half} | {node} | {cap * 1e15:.1f} | {wire * 1e15:.1f} | {current * 1e9:.2f} | {term:.5f} |")
-    print()
-    for half, (c, total, wired) in sums.items():
-        verdict = "within" if total <= BUDGET else "over"
-        print(f"{half}: C = {c * 1e12:.3f} pF, sum = {total:.5f} = 1/{1 / total:.0f} ({wired:.5f} of it from wiring),"
-              f" {verdict} the budget of 1/130")
-
-
 def dut_ports(bench_text):
     """The top-level net of each cell port, from the bench's instance of the cell."""
     for line in logical_lines(bench_text):
@@ -285,12 +231,65 @@ def parse_output(stdout, devices, probes, net, nets):
     for name in nets:
         voltages[name] = 0.0 if net(name) == "0" else value(f"v({net(name)})", f"voltage of {name}")[0]
     admittance = {}
-    for index, node in enumerate(probes):
-        real = value(f"real(1/v({net(node)}))", f"admittance of {node}")
-        imag = value(f"imag(1/v({net(node)}))", f"admittance of {node}")
-        # the same node may be probed once as inner and never twice, so each print is its own
-        admittance[node] = (real[probes[:index + 1].count(node) - 1], imag[probes[:index + 1].count(node) - 1])
+    for node in probes:
+        real = value(f"real(1/v({net(node)}))", f"admittance of {node}")[0]
+        imag = value(f"imag(1/v({net(node)}))", f"admittance of {node}")[0]
+        admittance[node] = (real, imag)
     return currents, voltages, admittance
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--extracted", default=f"build/extracted/{CELL}.spice")
+    parser.add_argument("--schematic", default=f"cells/{CELL}.spice")
+    parser.add_argument("--bench", default="benches/biquad_2p1z.sp")
+    args = parser.parse_args()
+
+    try:
+        for path in (args.extracted, args.schematic, args.bench):
+            if not Path(path).is_file():
+                raise InputError(f"{path} is missing (signoff extract writes the extracted netlist)")
+        ports, devices, wiring = read_subckt(Path(args.extracted).read_text())
+        schematic_ports, schematic_devices, _ = read_subckt(Path(args.schematic).read_text())
+        halves, capacitor_nodes = inner_nodes(schematic_ports, schematic_devices)
+        capacitor_sets = capacitor_halves(schematic_devices)
+        nodes = halves["upper"] + halves["lower"]
+        probes = nodes + capacitor_nodes
+        missing = [node for node in nodes + capacitor_nodes if not any(node in n for _, n, _ in devices)]
+        if missing:
+            raise InputError(f"nets of the schematic missing in the extraction: {', '.join(missing)}")
+
+        with tempfile.TemporaryDirectory() as folder:
+            deck, net, nets = build_deck(Path(args.bench).read_text(), Path(args.extracted).read_text(),
+                                         ports, devices, probes, folder)
+            deck_path = Path(folder) / "inner_nodes.sp"
+            deck_path.write_text(deck)
+            try:
+                run = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder,
+                                     capture_output=True, text=True, timeout=600)
+            except FileNotFoundError:
+                raise InputError("ngspice not found") from None
+            output = run.stdout + run.stderr
+            if run.returncode != 0 or re.search(r"^\s*error", output, flags=re.M | re.I):
+                raise InputError(f"ngspice failed:\n{output[-2000:]}")
+            currents, voltages, admittance = parse_output(run.stdout, devices, probes, net, nets)
+
+        node_cap = {node: admittance[node][1] / (2 * math.pi * FREQUENCY) for node in probes}
+        current_of = {node: node_current(node, devices, currents, voltages) for node in nodes}
+        rows, sums = budget_table(halves, capacitor_sets, node_cap, current_of, wiring_per_net(wiring))
+    except InputError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    print("| Half | Node | Cn (fF) | of it wiring (fF) | In (nA) | (Cn/C)(Io/In) |")
+    print("|---|---|---|---|---|---|")
+    for half, node, cap, wire, current, term in rows:
+        print(f"| {half} | {node} | {cap * 1e15:.1f} | {wire * 1e15:.1f} | {current * 1e9:.2f} | {term:.5f} |")
+    print()
+    for half, (c, total, wired) in sums.items():
+        verdict = "within" if total <= BUDGET else "over"
+        print(f"{half}: C = {c * 1e12:.3f} pF, sum = {total:.5f} = 1/{1 / total:.0f} ({wired:.5f} of it from wiring),"
+              f" {verdict} the budget of 1/130")
 
 
 if __name__ == "__main__":

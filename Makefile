@@ -33,7 +33,7 @@ pending:
 	@cat signoff/pending
 
 # drawn biquad: signoff reads this GDS and builds nothing itself
-MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC_RC ?= $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ronzgf_biquad_2p1z.tcl </dev/null >build/gds/ronzgf_biquad_2p1z.log 2>&1 \

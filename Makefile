@@ -8,7 +8,7 @@ CROSSINGS := signoff/crossings/ronzgf_crossings.toml
 CROSSING_BENCHES := testmode detector testmux power
 MISMATCH := signoff/mismatch/ronzgf_mismatch.toml
 
-.PHONY: sim test pytest signoff pending tools crossings mismatch-gain
+.PHONY: sim test pytest signoff pending tools crossings mismatch-gain layout layout-png
 
 tools:
 	@for tool in ngspice $(SIGNOFF) $(PYTHON); do \
@@ -42,7 +42,21 @@ pending:
 	@echo "== signoff/pending: not met or not built yet"
 	@cat signoff/pending
 
-test: pytest
+# drawn biquad: signoff reads this GDS and builds nothing itself
+MAGIC_RC ?= $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ronzgf_biquad_2p1z.tcl </dev/null >build/gds/ronzgf_biquad_2p1z.log 2>&1 \
+	  || { tail -5 build/gds/ronzgf_biquad_2p1z.log; exit 1; }
+	@test -s build/gds/ronzgf_biquad_2p1z.gds || { echo "make: layout wrote no GDS" >&2; exit 1; }
+	@grep "^layout:" build/gds/ronzgf_biquad_2p1z.log
+
+# doc/ronzgf_biquad_2p1z.png is generated from the GDS, by a Python that has the klayout module
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py
+
+test: pytest layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
 

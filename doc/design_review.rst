@@ -3,9 +3,11 @@ Design review
 
 The architecture was reviewed before any circuit was drawn, by working
 concrete cases through it at the worst corner. Every finding was fixed in the
-architecture, and no limit was eased. The table keeps each failing case with
+architecture, and no limit was eased. The tables keep each failing case with
 the bench or run that now covers it. Findings 1 to 10 come from the first
 review of the architecture and finding 11 from a second reading of it.
+Findings 12 to 16 were measured on the first whole channel, and findings 17
+to 19 come from a review of the plan that was revised after them.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +107,115 @@ review of the architecture and finding 11 from a second reading of it.
        delivers the output to TP within 3 dB, TPSEL=01 delivers Ipd within
        10%, and 00 and 11 leave TP off.
      - testmux bench, rows tp10, tp01, tp00 and tp11
+
+First cut, measured
+-------------------
+
+The first whole channel was run at tt in test mode, stage by stage against
+the ideal OZGF, with one deliberate device step at a time and with a
+clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Test mode at Q=1, tt: the gain at the centre frequency falls from
+       +1.3 dB at 2 nA peak to -9.7 dB at 200 nA. The loop makes up for it
+       by raising Q, and the nominal closed-loop THD at 200 nA is 7.2%
+       before any mismatch.
+     - serious
+     - The states stay near weak inversion up to 0.4 uA and the level-shift
+       branches follow the log of a rectified half. Ammeters in a copy of
+       the cells then showed that the loss comes from the half that is off,
+       whose states fall to a few pA where the copy chains cannot follow
+       (doc/failures.md, entry 20).
+     - compression bench, project row compression_q1 (200 nA against 2 nA
+       peak within 1 dB, every corner); thd_200na
+   * - 13
+     - A 10% step on one damping sink adds 1.6 points of HD2 and on the
+       splitter's lower mirror 1.5, against 0.2 for 5% on a state copy. The
+       open filter alone reads 4.9 to 11.2% THD over the five seeds at tt.
+     - serious
+     - Rank the mismatch contributions by device group before resizing, then
+       give both halves their IQ and Io from matched, larger devices drawn in
+       common centroid. The ranking put the cross sinks and the charging
+       devices of the loops ahead of every bias unit (doc/failures.md,
+       entry 7).
+     - ``make ranking``; thd_200na and peak_qmax over mismatch
+   * - 14
+     - At maximum Q the test-mode response peaks at 56.5 dB with Q10 2.86,
+       where an OZGF with Q=5 in every section gives Q10 5.6, and the
+       sections peak between 3.20 and 3.60 kHz.
+     - serious
+     - Every section at one f0 and Q, the inner nodes of each loop within
+       the budget of finding 17, and the IQ floor from Io/IQ = 5.
+     - project rows q10_qmax (4.5 to 6.7) and q10_q1 (0.74 to 1.1) at every
+       corner, testmode bench
+   * - 15
+     - The clean-clone sign-off took about 245 CPU-minutes and 33 minutes on
+       8 cores, half of it in 15 thd runs of 7 to 10 minutes each, so CI
+       would not finish on a 2-core machine.
+     - serious
+     - The whole sign-off, layout included, at most 150 CPU-minutes and 30
+       minutes on 8 cores. The decks share one harness, the agc_step pairs
+       run side by side, and the closed-loop decks start near their settled
+       detector state.
+     - the CPU time that ``make test`` prints
+   * - 16
+     - gain_50pa is judged on the nominal run only, while the maximum-Q
+       peak spreads over 49.8 to 56.3 dB with mismatch at tt, so a chip may
+       give less than 40 dB at 50 pA.
+     - minor
+     - A recorded 5-sample run of the 50 pA gain outside CI.
+     - ``make mismatch-gain``, figures in the README
+
+Revised plan
+------------
+
+The plan revised after findings 12 to 16 was read against its budgets and
+the rows that must hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - An inner node at C/40 and 1.5 nA turns Q=5 into 6.7, since
+       1/Q' = 1/Q - 2(Cn/C)(Io/In), and three such nodes in one copy chain
+       give Q' = 20, which an IQ floor set from Io/IQ = 5 no longer absorbs.
+     - serious
+     - A budget for each loop: the sum of (Cn/C)(Io/In) over its inner
+       nodes at most 1/130, read from the extraction, with copies at a
+       multiple of the state where area cannot reach it. The IQ floor may
+       correct only a residual that holds over corners and seeds.
+     - ``layout/inner_nodes.py`` on the extracted 2P1Z (table in the
+       README); peak_qmax and q10_qmax at every corner with the extracted
+       biquad
+   * - 18
+     - Four times the unit area on the bias lines for matching puts about
+       three times the gate load on pio and five times on nio, which adds
+       about 2 ms at ff_hot and reads 20.0 ms against 20.
+     - serious
+     - Each bias line keeps about 0.7 pF of gate a nA of feeding current,
+       with diode currents raised as units grow and divided down at the
+       sinks.
+     - startup at every corner
+   * - 19
+     - A swap of two equal devices in the interdigitation keeps every net,
+       so LVS matches, the extraction moves by a few fF and no simulated
+       figure moves.
+     - minor
+     - The planted layout fault changes connectivity instead: the row-end
+       dummies take a neighbouring drain, which LVS reports.
+     - fault in signoff/ronzgf_biquad_2p1z.toml (lvs)

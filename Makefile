@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff pending tools
+.PHONY: sim test pytest signoff pending tools ranking
 
 tools:
 	@for tool in ngspice $(SIGNOFF) $(PYTHON); do \
@@ -17,6 +17,12 @@ tools:
 sim: tools
 	$(SIGNOFF) sim signoff/ronzgf.toml channel --corner tt
 	$(SIGNOFF) sim signoff/ronzgf.toml agc_gain --corner tt
+
+# mismatch ranking, outside CI: one-sigma steps by device group, about 20 runs two at a time
+ranking:
+	@command -v ngspice >/dev/null 2>&1 || { echo "make: ngspice not found, nothing was run" >&2; exit 1; }
+	@$(PYTHON) -c "import numpy" 2>/dev/null || { echo "make: numpy missing for $(PYTHON)" >&2; exit 1; }
+	$(PYTHON) scripts/ranking.py
 
 pytest: tools
 	$(PYTHON) -m pytest -q measure/tests

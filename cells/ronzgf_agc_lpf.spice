@@ -1,5 +1,5 @@
 * ronzgf_agc_lpf detector low-pass filter, ipd sinks Ipd from the E-cell
-.subckt ronzgf_agc_lpf VDD VSS sum tp tp_en pio nio ipd
+.subckt ronzgf_agc_lpf VDD VSS sum tp tp_en pio nio ipd casb
 
 * slow bias, about 0.1 nA a unit on pslow
 Xbias1 bias1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
@@ -54,10 +54,8 @@ Xhalf2 cap excess VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.5
 * outputs, matched to M1
 * The output device is cascoded down to about 0.5 V, near the test pin's
 * level, because the lvt unit gains about 25% a volt and the test copy
-* otherwise read 12% low at ff_hot.
-Xcasb casb pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
-Xcasb2 casb casb casm casm sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xcasb1 casm casm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+* otherwise read 12% low at ff_hot. Its gate is the casb tap of the bias
+* cell, two nfet VGS up.
 Xm4 ipdlow gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=4.1218 ps=1.42 pd=5.42 $ wire
 Xm4c ipd casb ipdlow VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xm5 test gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=4.1218 ps=1.42 pd=5.42 $ test copy, wire

@@ -1,5 +1,5 @@
 * ronzgf_bias: pio and nio gate lines from the PTAT reference
-.subckt ronzgf_bias VDD VSS IBIAS pio nio ibsig ibdet
+.subckt ronzgf_bias VDD VSS IBIAS pio nio ibsig ibdet vcc vpc casb
 
 * reference diode
 * 4/4 lvt: 0.25 V at 1.5 nA
@@ -39,6 +39,25 @@ xauxsource cascode auxiliary VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.2
 * 1/4 lvt pair: cascode gate at two lvt Vgs, wire on the middle node
 xstackhigh cascode cascode stack VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xstacklow stack stack VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 as=0.29 ad=4.29 ps=2.58 pd=6.58
+
+* shared cascode lines
+* Every biquad, the output stage and the detector take their cascode gates from
+* here, so the sections see one bias and not one that mismatch moves per cell.
+* vcc carries about 1.6 pF of lvt gate, so three units feed it. casb, the
+* middle of the stack, is two VGS up and drives gates only.
+xvccsource1 vcc pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=4.29 ps=2.58 pd=6.58
+xvccsource2 vcc pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xvccsource3 vcc pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* three nfet VGS at the unit's current density, wire on each node
+xvccdiode3 vcc vcc casb casb sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 nf=1 as=0.29 ad=1.62 ps=2.58 pd=3.91
+xvccdiode2 casb casb vccbottom vccbottom sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 nf=1 as=0.29 ad=1.62 ps=2.58 pd=3.91
+xvccdiode1 vccbottom vccbottom VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 nf=1 as=0.29 ad=1.62 ps=2.58 pd=3.91
+* vpc, three lvt pfet VSG below VDD, about 0.6 pF of gate on 3 nA
+xvpcsink1 vpc nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=4.29 ps=2.58 pd=6.58
+xvpcsink2 vpc nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xvpcdiode3 vpc vpc vpcmiddle vpcmiddle sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 nf=1 as=0.29 ad=2.29 ps=2.58 pd=4.58
+xvpcdiode2 vpcmiddle vpcmiddle vpctop vpctop sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 nf=1 as=0.29 ad=2.29 ps=2.58 pd=4.58
+xvpcdiode1 vpctop vpctop VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 nf=1 as=0.29 ad=2.29 ps=2.58 pd=4.58
 
 * splitter biases
 * Ratios come from whole unit devices, because a pfet 0.5/20 gave 0.56 nA

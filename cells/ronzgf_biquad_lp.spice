@@ -1,29 +1,19 @@
 * ronzgf_biquad_lp: Class-AB log-domain low-pass biquad
-.subckt ronzgf_biquad_lp VDD VSS in_u in_l out_u out_l iq_u iq_l pio nio
+.subckt ronzgf_biquad_lp VDD VSS in_u in_l out_u out_l iq_u iq_l pio nio vcc vpc
 
 * Translinear devices are nfet_01v8_lvt 4/4, so a state is x = Is*exp(V/(n*VT))
 * of its capacitor node. A device whose source is not VSS sits in its own
 * p-well (deep n-well) with body tied to source. Each state is copied through
 * a pfet mirror into a diode at VSS and level shifted by VGS(Io) there, so no
 * bias current returns through a capacitor node, where any error would add
-* to IQ. Devices that run at a high VDS are cascoded from vcc and vpc, so DIBL
-* is the same at every supply, and are drawn 3.3 (nfet) or 3.7 (pfet) wide to
-* cancel what DIBL adds at those fixed VDS. The cross-coupling sinks are drawn
+* to IQ. Devices that run at a high VDS are cascoded from the vcc and vpc
+* lines that ronzgf_bias shares among the cells, so DIBL is the same at every
+* supply, and are drawn 3.3 (nfet) or 3.7 (pfet) wide to cancel what DIBL
+* adds at those fixed VDS. The cross-coupling sinks are drawn
 * like the charging devices, because the differential damping is IQ only while
 * both have the same slope factor. A 4 wide sink against 3.3 wide charging
 * devices took about a quarter of the damping away. Wire estimates are 4 um2
 * of extra drain area.
-
-* cascode biases, vcc three nfet VGS above VSS and vpc three lvt pfet VSG
-* below VDD
-XPB1 vcc pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
-XNB3 vcc vcc nb2 nb2 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XNB2 nb2 nb2 nb1 nb1 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
-XNB1 nb1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
-XNB4 vpc nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
-XPB4 vpc vpc pb3 pb3 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPB3 pb3 pb3 pb2 pb2 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
-XPB2 pb2 pb2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
 
 * upper state 1
 XMIU miu in_u gu1 gu1 sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18

@@ -1,16 +1,11 @@
 * ronzgf_output: output stage and detector copy
-.subckt ronzgf_output VDD VSS bp_u bp_l chan det pio nio
+.subckt ronzgf_output VDD VSS bp_u bp_l chan det pio nio vcas
 
 * chan = x_u1 - x_l1 and det = (x_u1 - x_l1)/10. Every copy of a state is
 * cascoded from one fixed bias, so the two halves see the same DIBL whatever
-* IOUT and the supply do. The bias sits three nfet VGS up, because at 0.4 uA
-* the cascodes need 0.45 V of VGS and a lower bias left the copies in triode.
-
-* cascode bias
-XPCB vcas pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
-XDC3 vcas vcas vcm2 vcm2 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XDC2 vcm2 vcm2 vcm vcm sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
-XDC1 vcm vcm VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
+* IOUT and the supply do. The bias is the shared vcc line, three nfet VGS up,
+* because at 0.4 uA the cascodes need 0.45 V of VGS and a lower bias left the
+* copies in triode.
 
 * upper half, sourced into chan and det
 XOU nu bp_u VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=5.16 ps=8.58 pd=12.58

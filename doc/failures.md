@@ -70,15 +70,67 @@ peak reads 48.9 to 56.4 dB against 53 to 59 dB. Larger devices lower the
 parasitic poles (entry 5), so the next step is more current in the copy
 chains, which the power row leaves room for.
 
-**7. THD at 200 nA** (thd_200na, open after three attempts). Attempt 1 read
+**7. THD at 200 nA** (thd_200na, open after four attempts). Attempt 1 read
 7.2% at tt nominal and 7 to 21% over mismatch. Attempt 2 raised the output
 stage's cascode bias, because at 0.4 uA its cascodes left the state copies in
 triode. The filter core alone then gave 3.1% at Q near 1. Attempt 3, with the
 matched sinks of entry 4, read 5.2 to 15% over 5 samples at tt. The second
-harmonic dominates (13.5% in the worst sample), which is the upper and lower
-halves' gains differing by the copy-chain mismatch of entry 6. A pseudo-
-differential Class-AB filter turns that difference into even harmonics, so
-THD follows the matching and not the signal level.
+harmonic dominates (13.5% in the worst sample), because a pseudo-differential
+Class-AB filter turns any gain difference between its halves into even
+harmonics.
+
+We first blamed the copy chains and then the small bias units. A ranking
+settles it. Each run steps one device kind of the upper half, in every
+section that has it, by one sigma of its current (the threshold coefficient
+of the device over the square root of its area, divided by n VT with n = 1.3,
+and the worse bin where the kit gives two). It reads the test-mode THD at Q=1
+with a 200 nA peak tone at the Q=1 centre frequency, which is an open-loop
+proxy of the thd_200na row and not the row itself, and the test-mode peak at
+maximum Q. `make ranking` at tt, on the cells of commit 4ce7582, printed:
+
+| Group | Devices (upper half) | Step, % of current | dTHD, points | dHD2, points | dPeak, dB |
+|---|---|---|---|---|---|
+| cross sinks | XXU1 XXU2 in biquad_2p1z, biquad_lp | 4.5 | +3.81 | +5.27 | -0.03 |
+| charging devices | XM2U XMIU XMXU in biquad_2p1z, biquad_lp | 4.5 | +2.35 | +2.94 | -0.33 |
+| copy mirror outputs | XPCU1 XPCU2 in biquad_2p1z, biquad_lp | 15.2 | +0.98 | +1.57 | +0.44 |
+| state readers | XRU1 XRU2 in biquad_2p1z, biquad_lp | 4.5 | +0.71 | +1.21 | +0.14 |
+| damping sinks | XQU in biquad_2p1z, biquad_lp | 11 | +0.55 | +1.21 | -1.49 |
+| IQ line diode | Xdiode_u in qcontrol | 11 | +0.49 | +0.23 | +1.39 |
+| output state copy | XOU in output | 4.1 | +0.35 | +0.82 | +0.23 |
+| splitter input diode | XDU in splitter | 4.1 | +0.26 | +0.79 | -0.28 |
+| splitter lower mirror | XPLO in splitter | 3.5 | +0.16 | +0.46 | +0.08 |
+| splitter level source | XPSU in splitter | 11 | +0.15 | +0.51 | -0.21 |
+| level sources | XPU1 XPU2 in biquad_2p1z, biquad_lp | 11 | -0.12 | -0.15 | +0.22 |
+| level diodes | XLU1 XLU2 in biquad_2p1z, biquad_lp | 4.1 | -0.10 | -0.28 | -0.25 |
+| copy diodes | XDU1 XDU2 in biquad_2p1z, biquad_lp | 4.1 | -0.08 | -0.09 | -0.27 |
+| output mirror | XPO in output | 3.5 | -0.05 | -0.19 | -0.08 |
+| level sinks | XSU1 XSU2 in biquad_2p1z, biquad_lp | 11 | +0.03 | +0.47 | +1.33 |
+| IQ source at Q=1 | Xunit_u in qcontrol | 11 | +0.03 | -0.24 | +0.00 |
+| zero device | XZU in biquad_2p1z | 5.8 | +0.03 | +0.08 | -0.02 |
+| splitter level sink | XSSU in splitter | 11 | +0.02 | +0.04 | -0.05 |
+| IQ floor string | Xfloor_u1 to Xfloor_u10 in qcontrol | 3.5 | -0.00 | +0.00 | +0.19 |
+
+The nominal run read cf 2.799 kHz, THD 3.25% (HD2 1.01%) and a peak of
+56.43 dB. A 30-seed check of unit mirror pairs with the kit's own mismatch
+gave 5.4% a device for pfet_01v8 and nfet_01v8 1/4 and 7.9% for the lvt pfet
+4/2, so the steps for those kinds are upper bounds. A group step moves all its
+members together, so it overstates what independent draws give by about the
+square root of the member count (12 charging devices, 8 cross sinks, 4
+damping sinks, 1 IQ diode). Even after that correction the cross sinks and
+the charging devices lead, so the even
+harmonics come mostly from the translinear devices of the loops, which carry
+the other half's state in the half that is off. A step on one group also
+shifts every section the same way, so the peak column understates how much
+detuning between sections lowers the peak over random draws.
+
+Attempt 4 resized what leads among the bias units: the damping sinks and the
+IQ line diodes went from 1/4 to 2/8. Over seeds 1 to 5 at tt the proxy
+read 5.7 to 11.1% against 6.7 to 11.3% before, and the nominal test-mode
+peak rose from 56.5 to 57.3 dB. Widening every loop device twofold, which
+would halve their share, took the nominal peak to 69.4 dB with Q10 23.7,
+because the inner nodes then carry twice the gate load at the same current
+(entry 21). Copies at a multiple of the state are the way to buy that area,
+and they are not built yet.
 
 ## Splitter and output stage
 
@@ -146,3 +198,73 @@ with a formula of the detector splitter's nominal bias, which the circuit
 does not hold. Fix: the bench records the detector's own output device
 current over the same cycles, so the row checks that TP carries Ipd. It
 reads -7.8% at tt.
+
+## Linearity and inner nodes
+
+**20. Gain at Q=1 falls 11 dB from 2 to 200 nA peak** (compression_q1, open
+after three attempts). In test mode at Q=1, tt, the gain at the Q=1 centre
+frequency reads +1.3 dB at 2 nA peak and -9.7 dB at 200 nA. Ammeters in a
+copy of the cells show where it goes. The splitter and the output stage keep
+their gain, and each biquad loses about 3 dB (LP1 -0.2 to -3.2 dB, LP2 +0.5 to
+-2.9, LP3 +0.8 to -2.6, 2P1Z -1.8 to -3.1), as its states reach 70 to 130 nA.
+The half that carries the signal stays on the translinear law, since its
+charging device reads 0.71 of Io u/x at 200 nA and 0.75 at 2 nA. The half that
+is off does not. Its states fall to 1 to 10 pA, where the copy chain cannot
+follow. The copy diode of LP2 reads 0.15 to 0.8 nA while its reader is at
+5 to 150 pA, and at turn-on the level node takes up to 0.4 nA of charging
+current out of the copy diode, which drops the copy to 5 pA while the reader
+is at 0.3 nA. Its charging devices must also carry the other half's state,
+and they give about 120 nA where Io y/x asks for 500 nA.
+
+| Attempt | Change | Gain at 2 nA, dB | Gain at 200 nA, dB | Loss, dB | cf at Q=1, kHz |
+|---|---|---|---|---|---|
+| first cut | | +1.28 | -9.67 | 10.9 | 2.80 |
+| 1 | every loop device at L = 1, widths kept | +4.30 | -7.42 | 11.7 | 3.76 |
+| 1 | L = 1, 16 wide (10.9 at high VDS, for the larger DIBL) | -1.43 | -11.10 | 9.7 | 2.34 |
+| 1 | L = 0.5, 16 wide (10.4 at high VDS) | -2.78 | -11.63 | 8.8 | 2.18 |
+| 1 | L = 0.5, 32 wide (20.8 at high VDS) | -0.75 | -11.02 | 10.3 | 2.37 |
+| 2 | level branches at 4 Io, four units in parallel | -0.50 | -9.79 | 9.3 | 2.58 |
+| 2 | level branches at 8 Io | -1.39 | -9.34 | 7.9 | 2.46 |
+| 2 | level branches at 16 Io | -2.44 | -8.73 | 6.3 | 2.33 |
+| 2 | L = 1, 16 wide, level branches at 4 Io | -3.03 | -10.77 | 7.7 | 2.15 |
+| 3 | MIM area doubled (diagnostic) | -0.76 | -9.36 | 8.6 | 1.38 |
+| 3 | MIM area four times (diagnostic) | -1.80 | -9.05 | 7.3 | 0.68 |
+
+All are plain ngspice runs at tt, nominal, with a tone ramped over 1 ms and
+the gain of the fundamental over the last six cycles. Shorter and wider loop
+devices do not help, so the states leaving weak inversion is not the main
+loss. Level current helps slowly and costs power and accuracy, because the
+excess of K sink units over K source units comes off every copy (cf fell to
+2.33 kHz at 16 Io). A larger MIM, which makes every inner node relatively
+faster, helps most, so the loss is the inner nodes of the half that is off.
+The next step is to stop that half collapsing, for example a floor current in
+each copy chain that is taken back out after the copy diode, and it is not
+built yet.
+
+**21. Inner-node budget of each loop** (peak_qmax and q10_qmax, estimate). The
+budget is the sum over a loop's inner nodes of (Cn/C)(Io/In), at most 1/130.
+The table estimates the loop from state 1 to the charging device of state 2
+in a ronzgf_biquad_lp half with C = 1.44 pF, In = 2 nA for the copy nodes at
+rest and Io = 1.5 nA. Cn counts gate-to-bulk capacitance at 0.2 Cox WL in weak
+inversion (Cox = 8.2 fF/um2), overlap at 0.25 fF/um, junctions at 1 fF/um2
+and 0.1 fF/um, and the 4 um2 wire estimates.
+
+| Node | Devices | Cn, fF | In, nA | (Cn/C)(Io/In) |
+|---|---|---|---|---|
+| ru1 | XRU1 drain, XRCU1 source and gate | 12 | 2 | 0.006 |
+| pu1 | XPDU1, XPCU1 gates, XPDU1 and XRCU1 drains, wire | 36 | 2 | 0.019 |
+| cu1 | XPCU1 drain, XPCCU1 source and gate | 12 | 2 | 0.006 |
+| du1 | XDU1 gate and drain, XLU1, XSU1, XPCCU1, wire | 37 | 2 | 0.019 |
+| lu1 | XM2U gate, XLU1, XPU1 drain, wire | 28 | 1.5 | 0.020 |
+| sum | | | | 0.070 |
+
+The sum is about nine times the budget. The chain from state 2 to the next
+section and back through XMXU has the same five nodes. These are hand
+estimates, not an extraction, and they overstate what the simulation shows
+(the nominal peak would be unbounded at an IQ floor of Io/7.5), but they rank
+the nodes: the pfet mirror gate, the copy diode and the level node carry most
+of it. Widening every loop device twofold took the nominal peak from 56.5 to
+69.4 dB, as the table predicts. Meeting the budget needs the copy chains at a
+multiple of the state current in proportionally wider devices, so that In
+grows while Cn stays, and that is not built yet.
+

@@ -20,7 +20,7 @@ XMIU miu in_u gu1 gu1 sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps
 XMICU VDD vcc miu VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XMXU mxu out_l gu1 gu1 sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
 XMXCU VDD vcc mxu VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=5.16 ps=8.58 pd=12.58
-XQU gu1 iq_u VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=4.58 ps=4.58 pd=8.58
+XQU gu1 iq_u VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
 XXU1 gu1 gl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
 XCAPU1 gu1 VSS sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 
@@ -57,7 +57,7 @@ XMIL mil in_l gl1 gl1 sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps
 XMICL VDD vcc mil VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XMXL mxl out_u gl1 gl1 sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
 XMXCL VDD vcc mxl VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=5.16 ps=8.58 pd=12.58
-XQL gl1 iq_l VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=4.58 ps=4.58 pd=8.58
+XQL gl1 iq_l VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
 XXL1 gl1 gu1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
 XCAPL1 gl1 VSS sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 

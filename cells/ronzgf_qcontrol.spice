@@ -23,7 +23,7 @@ Xfloor_u10 floor_u pio floor_u9 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4
 Xfloor_pass_u iq_u qone floor_u VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xunit_u unit_u pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ Io for Q=1, wire
 Xunit_pass_u iq_u qone_n unit_u VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-Xdiode_u iq_u iq_u VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches the biquad sinks, four units of area for matching
+Xdiode_u iq_u iq_u VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the biquad sinks
 
 * IQ line l
 Xcopy_l copy_l mirror VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
@@ -41,7 +41,7 @@ Xfloor_l10 floor_l pio floor_l9 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4
 Xfloor_pass_l iq_l qone floor_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xunit_l unit_l pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ Io for Q=1, wire
 Xunit_pass_l iq_l qone_n unit_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-Xdiode_l iq_l iq_l VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ matches the biquad sinks, four units of area for matching
+Xdiode_l iq_l iq_l VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the biquad sinks
 
 * logic pins, open reads 0
 Xpull_test TEST nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ about 1 nA

@@ -125,12 +125,14 @@ detuning between sections lowers the peak over random draws.
 
 Attempt 4 resized what leads among the bias units: the damping sinks and the
 IQ line diodes went from 1/4 to 2/8. Over seeds 1 to 5 at tt the proxy
-read 5.7 to 11.1% against 6.7 to 11.3% before, and the nominal test-mode
-peak rose from 56.5 to 57.3 dB. Widening every loop device twofold, which
-would halve their share, took the nominal peak to 69.4 dB with Q10 23.7,
-because the inner nodes then carry twice the gate load at the same current
-(entry 21). Copies at a multiple of the state are the way to buy that area,
-and they are not built yet.
+read 5.7 to 11.1% against 6.7 to 11.3% before, the nominal test-mode peak
+rose from 56.5 to 57.3 dB, and the closed-loop thd bench read 7.2 to 12.9%
+over samples 1 to 4 at tt. The gain was small and the testmux bench then
+failed its TPSEL=10 reading (entry 20), so the unit sizes were restored.
+Widening every loop device twofold, which would halve their share, took the
+nominal peak to 69.4 dB with Q10 23.7, because the inner nodes then carry
+twice the gate load at the same current (entry 22). Copies at a multiple of
+the state are the way to buy that area, and they are not built yet.
 
 ## Splitter and output stage
 
@@ -199,9 +201,21 @@ does not hold. Fix: the bench records the detector's own output device
 current over the same cycles, so the row checks that TP carries Ipd. It
 reads -7.8% at tt.
 
+**20. TPSEL=10 read as unsettled after a bias change** (tp10, mux_gain, tp01,
+tp00 and tp11, open). With the damping sinks and IQ diodes at 2/8 the bench
+reported that the TP gain moved 0.56 dB over the last 8 cycles. Every cycle
+read 18.41 dB except the last, which read 17.85 dB. That cycle ends at the
+TPSEL=11 edge, the transmission gate turns TP off within 1 us of it, and the
+cubic interpolation of the last samples reaches past the edge into a TP
+current that already chatters by several nA between time points. The
+circuit did not change its gain, but the reading depends on where the time
+points fall. The unit sizes were restored, which passes again at tt
+(-0.006 dB). The window of the TPSEL=10 reading should end some time steps
+before t11.
+
 ## Linearity and inner nodes
 
-**20. Gain at Q=1 falls 11 dB from 2 to 200 nA peak** (compression_q1, open
+**21. Gain at Q=1 falls 11 dB from 2 to 200 nA peak** (compression_q1, open
 after three attempts). In test mode at Q=1, tt, the gain at the Q=1 centre
 frequency reads +1.3 dB at 2 nA peak and -9.7 dB at 200 nA. Ammeters in a
 copy of the cells show where it goes. The splitter and the output stage keep
@@ -241,7 +255,7 @@ The next step is to stop that half collapsing, for example a floor current in
 each copy chain that is taken back out after the copy diode, and it is not
 built yet.
 
-**21. Inner-node budget of each loop** (peak_qmax and q10_qmax, estimate). The
+**22. Inner-node budget of each loop** (peak_qmax and q10_qmax, estimate). The
 budget is the sum over a loop's inner nodes of (Cn/C)(Io/In), at most 1/130.
 The table estimates the loop from state 1 to the charging device of state 2
 in a ronzgf_biquad_lp half with C = 1.44 pF, In = 2 nA for the copy nodes at

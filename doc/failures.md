@@ -253,7 +253,9 @@ excess of K sink units over K source units comes off every copy (cf fell to
 faster, helps most, so the loss is the inner nodes of the half that is off.
 The next step is to stop that half collapsing, for example a floor current in
 each copy chain that is taken back out after the copy diode, and it is not
-built yet.
+built yet. The present cells, with the shared cascode lines, read 1.28 to
+-9.68 dB at tt, 0.46 to -9.92 dB at ss_cold and -0.50 to -9.43 dB at ff_hot,
+a loss of 11.0, 10.4 and 8.9 dB against the 1 dB the row allows.
 
 **22. Inner-node budget of each loop** (peak_qmax and q10_qmax, estimate). The
 budget is the sum over a loop's inner nodes of (Cn/C)(Io/In), at most 1/130.

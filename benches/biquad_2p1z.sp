@@ -1,7 +1,4 @@
 * ronzgf_biquad_2p1z alone: band-pass centre frequency at Q=1
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include cells/ronzgf_biquad_2p1z.spice
-
 .param vdd=1.8 io=1.5n
 
 Vsupply vdd 0 {vdd}
@@ -11,6 +8,16 @@ Ipio pio 0 {io}
 Xpio pio pio vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Inio vdd nio {io}
 Xnio nio nio 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* cascode lines as ronzgf_bias makes them
+Ivcc vdd vcc {3*io}
+Xvccdiode3 vcc vcc casb casb sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xvccdiode2 casb casb vccbottom vccbottom sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xvccdiode1 vccbottom vccbottom 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Ivpc vpc 0 {2*io}
+Xvpcdiode3 vpc vpc vpcmiddle vpcmiddle sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xvpcdiode2 vpcmiddle vpcmiddle vpctop vpctop sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xvpcdiode1 vpctop vpctop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Q=1: a pio unit into a 1/4 damping diode for each half, so IQ = Io
 Xqsource_u iq_u pio vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -36,7 +43,7 @@ Xlevel_l in_l in_l du_l du_l sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16
 Xlsource_l in_l pio vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 Xlsink_l du_l nio 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-Xdut vdd 0 in_u in_l bp_u bp_l iq_u iq_l pio nio ronzgf_biquad_2p1z
+Xdut vdd 0 in_u in_l bp_u bp_l iq_u iq_l pio nio vcc vpc ronzgf_biquad_2p1z
 
 .option abstol=1e-15
 

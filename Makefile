@@ -8,7 +8,7 @@ CROSSINGS := signoff/crossings/ronzgf_crossings.toml
 CROSSING_BENCHES := testmode detector testmux power
 MISMATCH := signoff/mismatch/ronzgf_mismatch.toml
 
-.PHONY: sim test pytest signoff pending tools crossings mismatch-gain ranking layout layout-png
+.PHONY: sim test pytest signoff pending tools crossings mismatch-gain ranking layout layout-png inner-nodes
 
 tools:
 	@for tool in ngspice $(SIGNOFF) $(PYTHON); do \
@@ -61,6 +61,11 @@ layout:
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py
+
+# outside CI: inner-node capacitance of the extracted biquad against its budget
+inner-nodes: layout
+	$(SIGNOFF) extract signoff/ronzgf_biquad_2p1z.toml
+	$(PYTHON) layout/inner_nodes.py
 
 test: pytest layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \

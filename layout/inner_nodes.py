@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
@@ -169,9 +170,8 @@ def dut_ports(bench_text):
 
 
 def build_deck(bench_text, extracted_text, ports, devices, probes, folder):
-    include = f".include cells/{CELL}.spice"
-    if include not in bench_text or ".control" not in bench_text:
-        raise InputError(f"the bench must include {include} and have a control section")
+    if ".control" not in bench_text:
+        raise InputError("the bench has no control section")
     top = dict(zip(ports, dut_ports(bench_text)))
     if len(top) != len(ports):
         raise InputError("the bench's instance and the extracted cell differ in port count")
@@ -189,9 +189,12 @@ def build_deck(bench_text, extracted_text, ports, devices, probes, folder):
     probed = extracted_text[:end] + "\n".join(lines) + "\n" + extracted_text[end:]
     (Path(folder) / "probed.spice").write_text(probed)
 
-    text = bench_text[:bench_text.index(".control")]
-    text = text.replace(include, ".include probed.spice")
-    text = text.replace(".include cells/", f".include {Path.cwd()}/cells/")
+    # signoff supplies models and cells to the bench, so this deck adds its own
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not kit.is_file():
+        raise InputError(f"{kit} is missing")
+    title, body = bench_text[:bench_text.index(".control")].split("\n", 1)
+    text = f"{title}\n.lib {kit} tt\n.include probed.spice\n{body}"
 
     nets = sorted({n for _, terminals, _ in devices for n in terminals} - {"VSS"})
     control = [".control", "set num_threads=1", "op"]

@@ -210,8 +210,8 @@ cubic interpolation of the last samples reaches past the edge into a TP
 current that already chatters by several nA between time points. The
 circuit did not change its gain, but the reading depends on where the time
 points fall. The unit sizes were restored, which passes again at tt
-(-0.006 dB). The window of the TPSEL=10 reading should end some time steps
-before t11.
+(-0.006 dB). Fix: the testmux bench's readings now end 0.1 ms before each
+TPSEL edge, clear of the switching glitch.
 
 ## Linearity and inner nodes
 
@@ -283,4 +283,64 @@ of it. Widening every loop device twofold took the nominal peak from 56.5 to
 69.4 dB, as the table predicts. Meeting the budget needs the copy chains at a
 multiple of the state current in proportionally wider devices, so that In
 grows while Cn stays, and that is not built yet.
+
+The drawn 2P1Z gives the same picture from its C extraction (`make
+inner-nodes`, Cn as the node admittance at 1 MHz and In from the operating
+point at tt). With C = 1.69 pF a capacitor node, the upper half sums to 0.274
+and the lower to 0.281, about 36 times the budget, and about a third of it is
+wiring. The largest terms are the level nodes (84 to 87 fF at 1.5 nA), the
+output level nodes out_u and out_l (87 to 91 fF), the copy diodes (88 to
+95 fF at 3.1 nA) and the pfet mirror gates (48 fF).
+
+## Layout
+
+**23. Split devices moved the biquad's centre frequency** (cf_2p1z, two
+attempts). Halving the widths so that each pair could be drawn ABBA put the
+biquad alone at 7.2 kHz against 3.78 kHz, because the narrower fingers fall
+in another threshold bin of the kit. Fix: widths are never split, and the
+pairs alternate AB and BA along the row instead.
+
+**24. Latch-up rule LU.2.1 in the isolated p-wells** (drc, two attempts). One
+tap a well left the far device too far from it. Fix: tap strips every 10 um
+and at each end, except in short wells.
+
+**25. Metal-3 minimum area and spacing** (drc, five attempts over two
+rules). Tracks that serve one terminal were shorter than the minimum area,
+and the plate finger of the capacitor array came too close to a track when
+the whole netlist fell into one slice. Fix: a minimum track length, and the
+finger is kept clear of the channel.
+
+**26. pfet bodies other than VDD** (lvs, two attempts). The cell's own
+cascode-bias pfets had their bodies on inner nodes and landed in the common
+n-well. Fix: such devices get their own n-well. The shared cascode lines
+later took these devices out of the biquad.
+
+**27. Inner-node wiring** (inner-node budget, three attempts). A 1.6 um track
+pitch, deep n-wells shared within a slice with fewer taps, and a slice order
+chosen for the shortest inner nets took the wiring share of each half from
+0.107 to 0.088 and 0.096. The devices alone are still about 24 times over the
+budget, so the fix belongs in the cells (entry 22).
+
+## Sign-off time
+
+**28. The closed-loop benches set the sign-off's CPU time** (CI time, six
+attempts). The clean-clone sign-off took about 245 CPU-minutes against 150,
+most of it in the 15 thd runs and the agc_step, agc_gain and channel
+transients. Their cost follows simulated time: the circuit needs 2 to 4 us
+steps under any step control, at about 14 ms of CPU a time point. Each of
+these was tried on the nominal tt run and dropped:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | truncation-error steps while the thd loop settles, 11 us limit | 210 s against 197 s, THD 7.54% against 7.21% |
+| 2 | detector capacitor precharged from the Q=1 run for the maximum-Q run | 0.26 dB off after 14 ms, the two cases settle 11 mV apart |
+| 3 | agc_step at a step limit of 1/16 cycle | more CPU than the whole old run after 10.5 minutes |
+| 4 | breakpoints only over the measured cycles | ngspice cuts each step after a breakpoint to a tenth |
+| 5 | thd at a 5 us limit with a 100 kHz grid source | 377 s against 396 s, and the maximum-Q run failed its settling test |
+| 6 | agc_gain 100 nA runs at a 5 us limit | 370 s, and the 100 nA gain moved by 0.08 dB |
+
+What did help is the shared harness and the two agc_step pairs run side by
+side, which cut wall time but not CPU, and starting each closed-loop deck at
+a detector state found by a short search (see the README's results for the
+run that measured it).
 

@@ -7,13 +7,13 @@ Bbias 0 nbias I=1.5n*(temper+273.15)/300.15
 Vbias nbias ibias 0
 Rbias ibias 0 10g
 Cbias ibias 0 0.5p
-Xbias vdd 0 ibias pio nio ibsig ibdet ronzgf_bias
+Xbias vdd 0 ibias pio nio ibsig ibdet vcc vpc casb ronzgf_bias
 
 * rectified sum stepped 1 nA to 10 nA and back
 Isum sum 0 PWL(0 1n 20m 1n 20.01m 10n 60m 10n 60.01m 1n)
 Ven en 0 {vdd}
 Vtp tp 0 0.6
-Xlpf vdd 0 sum tp en pio nio ipd ronzgf_agc_lpf
+Xlpf vdd 0 sum tp en pio nio ipd casb ronzgf_agc_lpf
 Xecell vdd 0 ipd vcomp_p vcomp_n pio nio ronzgf_ecell
 
 .control

@@ -72,14 +72,14 @@ test: pytest layout
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
-crossings: tools
+crossings: tools layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at every crossing"; \
 	  $(SIGNOFF) sim $(CROSSINGS) $$bench -j 2 || status=1; \
 	done; exit $$status
 
 # outside CI: the closed-loop 50 pA gain over the fixed-seed mismatch samples at tt
-mismatch-gain: tools
+mismatch-gain: tools layout
 	@status=0; $(SIGNOFF) sim $(MISMATCH) agc_gain --corner tt --samples 5 -j 2 || status=1; \
 	values=build/signoff/ronzgf_mismatch.sim.agc_gain/spec/values.csv; \
 	test -f $$values || { echo "make: $$values missing" >&2; exit 1; }; \

@@ -37,29 +37,28 @@ with the typical corner (attack 8.69 ms, release 4.94 ms).
 
 ## Results
 
-The run below was made with the first-cut cells, by
-`signoff sim signoff/crossings/ronzgf_crossings.toml BENCH` for each of the
-four benches, the commands that `make crossings` runs. The testmode, detector
-and power benches ran at commit 68193aa and the testmux bench at commit
-2db291c, whose readings end clear of the TPSEL edges. Every figure is from the
-schematic with nominal devices and no mismatch.
+The run below is one `make crossings` on commit c91e3de, with the cells
+that share the cascode lines of ronzgf_bias and the 2P1Z biquad extracted
+from its layout (signoff's own lines say "on the schematic" for every row of
+this configuration, but the biquad is the extracted one). Every other block
+is the schematic, with nominal devices and no mismatch.
 
 | Bench | Figure | ss_cold_hv | ff_hot_lv | ff_rc_high | ss_rc_low | Limit | Status |
 |---|---|---|---|---|---|---|---|
-| testmode | cf_q1_khz | 2.763 | 2.497 | 2.550 | 3.109 | 2.2 to 3.8 | met |
-| testmode | peak_qmax_db | 55.21 | 51.69 | 55.25 | 57.53 | 53 to 59 | missed at ff_hot_lv |
-| testmode | q10_qmax | 2.783 | 2.749 | 2.961 | 2.594 | 4.5 to 6.7 | missed at all four |
-| testmode | q10_q1 | 0.781 | 0.670 | 0.771 | 0.790 | 0.74 to 1.1 | missed at ff_hot_lv |
-| testmode | peak_q1_db | 1.71 | -0.97 | 1.47 | 2.09 | no row | |
+| testmode | cf_q1_khz | 2.710 | 2.451 | 2.509 | 3.037 | 2.2 to 3.8 | met |
+| testmode | peak_qmax_db | 55.52 | 51.72 | 55.80 | 57.48 | 53 to 59 | missed at ff_hot_lv |
+| testmode | q10_qmax | 2.514 | 2.534 | 2.747 | 2.325 | 4.5 to 6.7 | missed at all four |
+| testmode | q10_q1 | 0.797 | 0.682 | 0.787 | 0.807 | 0.74 to 1.1 | missed at ff_hot_lv |
+| testmode | peak_q1_db | 2.71 | -0.14 | 2.39 | 3.19 | no row | |
 | detector | attack_ms | 8.45 | 10.42 | 9.55 | 7.85 | no row | |
 | detector | release_ms | 5.12 | 4.72 | 5.42 | 4.48 | no row | |
-| testmux | tp10_error_db | -0.0017 | -0.0024 | -0.0016 | -0.0008 | -3 to 3 | met |
-| testmux | tp01_error_pct | 4.96 | 6.54 | 6.02 | 5.36 | -10 to 10 | met |
+| testmux | tp10_error_db | -0.0007 | -0.0028 | -0.0012 | -0.0001 | -3 to 3 | met |
+| testmux | tp01_error_pct | 5.02 | 6.56 | 6.03 | 5.40 | -10 to 10 | met |
 | testmux | tp00_na | 0.0016 | 0.0001 | 0.0012 | 0.0012 | at most 0.05 | met |
-| testmux | tp11_na | 0.0015 | 0.0006 | 0.0013 | 0.0009 | at most 0.05 | met |
-| testmux | error_db (stretch) | 5.4e-6 | 8.3e-6 | 5.9e-6 | 1.0e-5 | at most 0.5 | met |
-| power | total_uw | 0.574 | 0.687 | 0.591 | 0.587 | at most 1.2 | met |
-| power | gain_1na_db | 24.25 | 28.75 | 25.60 | 25.68 | no row | |
+| testmux | tp11_na | 0.0020 | 0.0002 | 0.0009 | 0.0015 | at most 0.05 | met |
+| testmux | error_db (stretch) | 6.4e-8 | 3.9e-6 | 2.7e-6 | 1.9e-6 | at most 0.5 | met |
+| power | total_uw | 0.563 | 0.672 | 0.580 | 0.574 | at most 1.2 | met |
+| power | gain_1na_db | 24.44 | 28.82 | 25.76 | 25.83 | no row | |
 
 The power row binds at the typical corner only, and is held here for
 information. The detector's poles stay within 20% of their typical values at
@@ -69,9 +68,9 @@ every crossing.
 
 Every miss is one that the sign-off corners already show, and each stands in
 signoff/pending. The maximum-Q peak at ff_hot_lv (51.7 dB) is below 53 dB as
-it is at ff_hot (52.3 dB), so the fast devices, not the low supply, pull it
-down. Q10 at maximum Q is near 2.8 everywhere against the OZGF's 5.6, and Q10
-at Q=1 at ff_hot_lv (0.670) is as low as at ff_hot (0.681). No block stops
+it is at ff_hot (52.0 dB), so the fast devices, not the low supply, pull it
+down. Q10 at maximum Q is 2.3 to 2.7 everywhere against the OZGF's 5.6, and
+Q10 at Q=1 at ff_hot_lv (0.682) is as low as at ff_hot (0.694). No block stops
 working at a crossing.
 
 The first run of the test mux bench gave no value at ff_hot_lv, ff_rc_high

@@ -38,8 +38,9 @@ AGC" (section V.A), with w0 = Io/(n C VT) and Q = Io/IQ.
 A charging gate needs VGS(x) + VGS(Io). We copy each state through a pfet
 mirror into a diode at VSS and stack a VGS(Io) level diode on that copy, so no
 bias current ever returns through a capacitor node. Devices that run at a
-high VDS are cascoded from fixed biases so that DIBL does not follow the
-supply. Between filter sections the halves travel as these level-shifted
+high VDS are cascoded so that DIBL does not follow the supply, and their
+gates share the cascode lines vcc, vpc and casb of ronzgf_bias, so every
+section sees one bias. Between filter sections the halves travel as these level-shifted
 voltages, which is exactly what a current fed into a diode would give,
 without the mirror. Translinear devices whose source is not at VSS sit in
 their own p-well with body tied to source.
@@ -148,8 +149,21 @@ tone at IIN shows the AGC path alive.
 
 `make sim` runs the main job, the closed-loop channel and AGC gain benches at
 the typical corner, and prints their figures. `make test` runs the
-measurement scripts' own tests, then `signoff run` on every configuration in
-signoff/, then prints signoff/pending.
+measurement scripts' own tests, draws the 2P1Z biquad (`make layout`), runs
+`signoff run` on every configuration in signoff/, prints the CPU time that
+signoff and its simulators took, and then prints signoff/pending.
+
+These targets run outside CI, and their results are recorded here and in
+doc/:
+
+| Target | What it runs |
+|---|---|
+| `make layout` | the Magic script that draws the 2P1Z biquad into build/gds/ |
+| `make layout-png` | doc/ronzgf_biquad_2p1z.png from that GDS, with a Python that has the klayout module (`PYTHON_EXE`) |
+| `make inner-nodes` | the C extraction of the biquad and its inner-node table |
+| `make ranking` | the mismatch ranking by device group, about 20 test-mode runs |
+| `make crossings` | each block's shortest bench at four crossings of the specification's ranges (doc/crossings.md) |
+| `make mismatch-gain` | the closed-loop 50 pA gain over five fixed-seed mismatch samples at tt |
 
 `signoff` is a tool the project needs: it runs every bench at every corner
 and with mismatch, holds each figure to its limit and prints a verdict. Only
@@ -161,11 +175,13 @@ that failed is on the pending list, which `make test` prints.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top cell `ronzgf` that wires them |
-| benches/ | one plain ngspice deck a bench, each including the top cell |
+| benches/ | one plain ngspice deck a bench; the channel decks share benches/harness.inc and the centre-frequency searches, and agc_step is a command bench that runs its two step pairs side by side |
+| layout/ | the Magic script of the 2P1Z biquad, its PNG renderer and the inner-node table |
 | measure/ | the Python measurements (peak gain, Q10, THD, settling) and their tests |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| scripts/ | the mismatch ranking |
+| signoff/ | the sign-off configurations (the channel and the drawn biquad), the copy of the locked limits, the pending list, and the crossing and mismatch configurations that run outside CI |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, design failure notes, corner crossings and the layout picture |
 
 The measurements need Python 3 with numpy, and their tests need pytest. Both
 come from PyPI, and `.ci/run` installs them in a throw-away virtual

@@ -323,7 +323,7 @@ budget, so the fix belongs in the cells (entry 22).
 
 ## Sign-off time
 
-**28. The closed-loop benches set the sign-off's CPU time** (CI time, six
+**28. The closed-loop benches set the sign-off's CPU time** (CI time, eight
 attempts). The clean-clone sign-off took about 245 CPU-minutes against 150,
 most of it in the 15 thd runs and the agc_step, agc_gain and channel
 transients. Their cost follows simulated time: the circuit needs 2 to 4 us
@@ -339,8 +339,14 @@ these was tried on the nominal tt run and dropped:
 | 5 | thd at a 5 us limit with a 100 kHz grid source | 377 s against 396 s, and the maximum-Q run failed its settling test |
 | 6 | agc_gain 100 nA runs at a 5 us limit | 370 s, and the 100 nA gain moved by 0.08 dB |
 
-What did help is the shared harness and the two agc_step pairs run side by
-side, which cut wall time but not CPU, and starting each closed-loop deck at
-a detector state found by a short search (see the README's results for the
-run that measured it).
+| 7 | thd starts each case at full level from a detector voltage found by two probes and secant steps | kept: 209, 257 and 157 s at tt, ss_cold and ff_hot against 303, 283 and 382 s, THD within 0.05 points |
+| 8 | agc_gain the same way | dropped: 50 pA at ss_cold needed every allowed run, and no mismatch run showed it holds |
+
+The shared harness and the two agc_step pairs run side by side cut wall time
+but not CPU. With attempt 7 the estimate from single runs is about 220
+CPU-minutes, so the budget is still missed. The search also showed that the
+old 25 ms settle leaves the thd gains up to 0.35 dB short of their settled
+value at ff_hot while passing the 0.1 dB drift test. The other closed-loop
+benches keep that settle, and the same search with a 10 ms first step is the
+next thing to try on them.
 

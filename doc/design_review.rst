@@ -164,8 +164,8 @@ clean-clone CI run.
      - serious
      - The whole sign-off, layout included, at most 150 CPU-minutes and 30
        minutes on 8 cores. The decks share one harness, the agc_step pairs
-       run side by side, and the closed-loop decks start near their settled
-       detector state.
+       run side by side, and the thd deck starts from a searched detector
+       state. The budget is still missed (signoff/pending, cpu_budget).
      - the CPU time that ``make test`` prints
    * - 16
      - gain_50pa is judged on the nominal run only, while the maximum-Q

@@ -165,7 +165,8 @@ clean-clone CI run.
      - The whole sign-off, layout included, at most 150 CPU-minutes and 30
        minutes on 8 cores. The decks share one harness, the agc_step pairs
        run side by side, and the thd deck starts from a searched detector
-       state. The budget is still missed (signoff/pending, cpu_budget).
+       state. The clean-clone CI run of commit f24a6ce took 146.2
+       CPU-minutes and 22.5 minutes.
      - the CPU time that ``make test`` prints
    * - 16
      - gain_50pa is judged on the nominal run only, while the maximum-Q

@@ -69,72 +69,157 @@ reads 0, which is normal operation with TP off.
 
 ## Design values
 
-The first cut at 27 C and the typical corner. Each figure names the run that
-gave it. `signoff sim signoff/ronzgf.toml BENCH --corner tt` repeats a run.
+The present cells at 27 C and the typical corner, with the 2P1Z biquad
+extracted from its layout. Each figure names the run that gave it.
+`signoff sim signoff/ronzgf.toml BENCH --corner tt` repeats a run.
 
 | Quantity | Value | Source |
 |---|---|---|
 | Io | 1.5 nA, PTAT, one pio unit (pfet 1/4) | IBIAS, mirrored in ronzgf_bias |
-| C per integrating node | 1.44 pF MIM (26.7 x 26.7 um) plus device and wire load | ngspice AC of one sky130_fd_pr__cap_mim_m3_1 at tt |
+| C per integrating node | 1.44 pF MIM (26.7 x 26.7 um), 1.69 to 1.70 pF with device and wire load in the extracted 2P1Z | `make inner-nodes` on commit 9d3cdc6 |
 | IZ | Io/10, a 0.8/10 charging device against 3.3/4 | device ratio |
-| CF at Q=1 | 2.81 kHz | testmode bench, cf_q1_khz |
-| Qmax | 5: test-mode peak 56.5 dB at 3.43 kHz, IQ floor about 0.2 nA | testmode bench, peak_qmax_db |
-| Qmin | about 0.87: closed-loop gain -1.1 dB at 100 nA | agc_gain bench, gain_100na_db |
-| Detector pole | 32.2 Hz releasing (4.94 ms), 18.3 Hz attacking (8.69 ms) | detector bench |
+| CF at Q=1 | 2.75 kHz | testmode bench on commit 55b6d4c, cf_q1_khz |
+| Qmax | test-mode peak 56.8 dB at 3.34 kHz, IQ floor about 0.2 nA | testmode bench on commit 55b6d4c, peak_qmax_db |
+| Qmin | closed-loop gain -0.81 dB at 100 nA | agc_gain bench in the CI run of commit f24a6ce, gain_100na_db |
+| Q10 | 0.80 at Q=1 and 2.49 at maximum Q, against 0.92 and 5.6 for an OZGF | testmode bench on commit 55b6d4c |
+| Gain at Q=1, 200 nA peak | 11.4 dB under its 2 nA value, THD 3.1% | compression bench in the CI run of commit f24a6ce |
+| Detector pole | 32.2 Hz releasing (4.94 ms), 18.3 Hz attacking (8.69 ms) | detector bench on commit 912e39b |
 | C_LPF | 14.5 pF MIM, I_LPF about 0.12 nA | ronzgf_agc_lpf |
+| Cascode lines | vcc three nfet VGS up on 4.5 nA, casb its middle tap, vpc three lvt pfet VSG down on 3 nA | ronzgf_bias |
 
 Quiescent supply current of each block, closed loop with no signal, from the
-quiescent bench at tt:
+quiescent bench at tt on commit 912e39b:
 
 | Block | Current |
 |---|---|
-| ronzgf_bias (IBIAS not counted) | 11.6 nA |
+| ronzgf_bias (IBIAS not counted), with the shared cascode lines | 19.2 nA |
 | ronzgf_splitter, input | 9.6 nA |
-| three ronzgf_biquad_lp | 102.1 nA |
-| ronzgf_biquad_2p1z | 33.8 nA |
-| ronzgf_output | 10.5 nA |
-| detector splitter and AGC chain | 10.9 nA |
+| three ronzgf_biquad_lp | 93.0 nA |
+| ronzgf_biquad_2p1z | 30.7 nA |
+| ronzgf_output | 9.0 nA |
+| detector splitter and AGC chain | 9.5 nA |
 | ronzgf_qcontrol | 0.46 nA |
 | ronzgf_testmux | 0.02 nA |
-| total from VDD | 179 nA (0.32 uW) |
+| total from VDD | 171 nA (0.31 uW) |
+
+### Mismatch
+
+`make ranking` steps one device kind of the upper half, in every section
+that has it, by one sigma of its current (the kit's threshold coefficient over
+the square root of the area, divided by n VT), and reads the test-mode THD at
+Q=1 with a 200 nA peak tone and the test-mode peak at maximum Q. The THD here
+is an open-loop stand-in for the thd_200na row, not the row. The run was made
+on the cells of commit 4ce7582, whose nominal figures the shared cascode lines
+leave unchanged (THD 3.25%, HD2 1.01%, peak 56.43 dB). The leading groups:
+
+| Group | Devices (upper half) | Step | THD | HD2 | Peak |
+|---|---|---|---|---|---|
+| cross sinks | XXU1 XXU2 | 4.5% | +3.81 points | +5.27 points | -0.03 dB |
+| charging devices | XMIU XMXU XM2U | 4.5% | +2.35 | +2.94 | -0.33 |
+| copy mirror outputs | XPCU1 XPCU2 | 15.2% | +0.98 | +1.57 | +0.44 |
+| state readers | XRU1 XRU2 | 4.5% | +0.71 | +1.21 | +0.14 |
+| damping sinks | XQU | 11% | +0.55 | +1.21 | -1.49 |
+| IQ line diode | Xdiode_u in ronzgf_qcontrol | 11% | +0.49 | +0.23 | +1.39 |
+| level sinks | XSU1 XSU2 | 11% | +0.03 | +0.47 | +1.33 |
+
+doc/failures.md (entry 7) has the whole table. A group step moves all its
+members together, so it overstates independent draws by about the square root
+of the member count, and the cross sinks and charging devices still lead after
+that correction. The even harmonics therefore come mostly from the loops'
+own translinear devices, which carry the other half's state in the half that
+is off, rather than from the small bias units.
+
+`make mismatch-gain` on commit c91e3de read a closed-loop 50 pA gain of 42.7,
+39.6, 45.9, 43.4 and 44.9 dB over the five fixed-seed samples at tt. The
+gain_50pa row is judged on the nominal run, so the sample at 39.6 dB is
+listed in signoff/pending.
+
+## Layout
+
+The 2P1Z biquad is drawn by layout/ronzgf_biquad_2p1z.tcl, a Magic script that
+reads the cell's own netlist and places the kit's generated devices from it,
+so a resized schematic is redrawn without edits. Each upper device sits beside
+its lower twin and successive pairs alternate AB and BA, so every run of two
+pairs is ABBA, with a shorted dummy at each row end. The substrate nfets and
+the isolated p-wells share one row inside a p-tap ring, and the VDD pfets
+another in one n-well. Devices whose body is their source share one deep
+n-well a slice, split into p-wells by n-well strips, each with its own taps.
+The four MIM capacitors form a 2 x 2 array with each upper and lower pair on a
+diagonal. Every terminal goes up on metal 2 to one metal-3 track a net.
+
+![2P1Z biquad layout](doc/ronzgf_biquad_2p1z.png)
+
+The picture is generated from the GDS by `make layout-png`. The cell is
+30,205 um2, passes DRC (KLayout and Magic) and LVS in
+signoff/ronzgf_biquad_2p1z.toml, and every channel bench simulates its C
+extraction. The planted layout fault ties the row-end dummies to a
+neighbouring drain, which LVS reports.
+
+Each loop's inner nodes (level nodes, mirror gates, copy diodes and cascode
+sources) are held to a budget of 1/130 for the sum of (Cn/C)(Io/In).
+`make inner-nodes` on commit 9d3cdc6 reads it from the extraction:
+
+| Half | C | Sum of (Cn/C)(Io/In) | Of it from wiring |
+|---|---|---|---|
+| upper | 1.693 pF | 0.274 (1/4) | 0.088 |
+| lower | 1.702 pF | 0.281 (1/4) | 0.096 |
+
+Both halves are about 36 times over the budget, and the devices alone about
+24 times. The largest terms are the level nodes and the output level nodes
+(84 to 91 fF at 1.5 nA), the copy diodes (88 to 95 fF at 3.1 nA) and the pfet
+mirror gates (48 fF at 1.3 to 1.5 nA). The budget needs the copy chains at a
+multiple of the state current, which the cells do not have yet.
 
 ## Results
 
-Every row of signoff/ronzgf.toml, from one `signoff run signoff/ronzgf.toml`
-of commit 3302582, whose verdict was SIGNOFF OPEN with 17 of 20 rows met.
-Every figure is from the schematic, with estimated wire loads and no
-extracted layout. A range is the spread over the fixed-seed mismatch samples
-of that corner. Rows marked pending stand in signoff/pending with their
-reasons.
+Every row of signoff/ronzgf.toml, from the `signoff run signoff/ronzgf.toml`
+inside one `bash .ci/run` on a clean clone of commit f24a6ce, whose verdict
+was SIGNOFF OPEN with 17 of 23 rows met. Every block is simulated from its
+schematic, with estimated wire loads, except the 2P1Z biquad, which is the C
+extraction of its layout in every bench. A range is the spread over the
+fixed-seed mismatch samples of that corner. Rows marked pending stand in
+signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| cf_q1, test mode at Q=1 | 2.2 to 3.8 kHz | 2.81 | 2.40 | 2.89 | met |
-| gain_50pa | at least 40 dB | 44.1 | 43.4 | 44.4 | met |
-| gain_drop, 100 pA to 100 nA | at least 30 dB | 41.1 | 40.9 | 37.8 | met |
-| thd_200na | at most 5% | 5.28 to 15.0 | 6.19 to 14.1 | 18.1, four runs unsettled | pending |
-| psr, 20 samples | at most 10 pA | 0.32 to 4.17 | 0.20 to 4.31 | 0.51 to 3.81 | met |
-| agc_settle | at most 20 ms | 9.9 | 11.4 | 11.6 | met |
-| power, 1 nA input | at most 1.2 uW | 0.588 | | | met |
+| cf_q1, test mode at Q=1 | 2.2 to 3.8 kHz | 2.75 | 2.36 | 2.83 | met |
+| gain_50pa | at least 40 dB | 44.1 | 43.5 | 44.3 | met |
+| gain_drop, 100 pA to 100 nA | at least 30 dB | 40.8 | 40.7 | 37.4 | met |
+| thd_200na, 5 samples | at most 5% | 5.6 to 16.2 | 7.0 to 17.7 | 8.0 to 14.3 | pending |
+| psr, 20 samples | at most 10 pA | 0.72 to 5.41 | 0.67 to 5.21 | 0.74 to 4.90 | met |
+| agc_settle | at most 20 ms | 10.5 | 11.7 | 11.7 | met |
+| power, 1 nA input | at most 1.2 uW | 0.576 | | | met |
 | model_gain | at most 2 dB | | | | pending, no model yet |
-| function_tt, 3 nA | 10 to 50 dB | 18.3 | | | met |
-| function, 3 nA | 10 to 50 dB | 18.3 | 17.5 | 21.1 | met |
-| agc_overshoot | at most 2 dB | 0.02 | 0.03 | 0.06 | met |
-| startup | at most 20 ms | 10.2 | 10.7 | 17.9 | met |
-| ringdown, 5 samples | at most 1 nA | 0.004 to 0.13 | 0.0004 to 0.009 | 0.0001 to 0.012 | met |
-| noise (stretch) | at most 10 pA | 6.5 | 5.9 | 9.0 | met |
-| mux_gain (stretch) | at most 0.5 dB | 7e-6 | 4e-6 | 1.2e-5 | met |
-| peak_qmax (project), 5 samples | 53 to 59 dB | 49.8 to 56.3 | 47.7 to 54.0 | 47.0 to 51.5 | pending |
-| open_pins (project) | 10 to 50 dB | 18.3 | 17.5 | 21.1 | met |
+| function_tt, 3 nA | 10 to 50 dB | 18.6 | | | met |
+| function, 3 nA | 10 to 50 dB | 18.6 | 17.8 | 21.2 | met |
+| agc_overshoot | at most 2 dB | 0.05 | 0.02 | 0.06 | met |
+| startup | at most 20 ms | 10.2 | 10.6 | 17.6 | met |
+| ringdown, 5 samples | at most 1 nA | 0.001 to 0.48 | 0.0003 to 0.087 | 0.0001 to 0.005 | met |
+| noise (stretch) | at most 10 pA | 6.3 | 5.7 | 9.3 | met |
+| mux_gain (stretch) | at most 0.5 dB | 2e-6 | 2e-6 | 4e-6 | met |
+| peak_qmax (project), 5 samples | 53 to 59 dB | 51.7 to 61.8 | 49.8 to 59.5 | 48.7 to 54.7 | pending |
+| q10_qmax (project) | 4.5 to 6.7 | 2.49 | 2.79 | 2.28 | pending |
+| q10_q1 (project) | 0.74 to 1.1 | 0.798 | 0.782 | 0.694 | pending |
+| compression_q1 (project) | -1 to 1 dB | 11.4 | 10.8 | 9.3 | pending |
+| open_pins (project) | 10 to 50 dB | 18.6 | 17.8 | 21.2 | met |
 | open_pins_supply (project) | 90 to 110% | 100 | 100 | 100 | met |
-| tp10 (project) | -3 to 3 dB | -0.006 | -0.005 | 0.014 | met |
-| tp01 (project) | -10 to 10% | 5.7 | 5.1 | 6.4 | met |
+| tp10 (project) | -3 to 3 dB | -0.001 | -0.0006 | -0.00003 | met |
+| tp01 (project) | -10 to 10% | 5.7 | 4.4 | 6.4 | met |
 | tp00 (project) | at most 0.05 nA | 0.0012 | 0.0008 | 0.0010 | met |
-| tp11 (project) | at most 0.05 nA | 0.0011 | 0.0008 | 0.0014 | met |
+| tp11 (project) | at most 0.05 nA | 0.0009 | 0.0007 | 0.0008 | met |
 
-The nominal test-mode peak at maximum Q reads 56.5, 54.4 and 52.3 dB at tt,
-ss_cold and ff_hot. The planted bias fault (a third reference copy in
-ronzgf_bias) moves cf_q1 to 4.23 kHz at tt and is caught.
+In the same run the planted bias fault (a third reference copy in
+ronzgf_bias) was caught by cf_q1, and signoff/ronzgf_biquad_2p1z.toml ended
+in SIGNOFF PASS: DRC and LVS clean, the biquad's own band-pass centre
+frequency within 2.8 to 4.8 kHz at every corner, and its planted layout fault
+caught by LVS. The whole `bash .ci/run` took 22.5 minutes on 8 cores, and
+`make test` printed 146.2 CPU-minutes for the sign-off.
+
+At 200 nA peak the compression bench reads +2.27 dB at 2 nA and -9.12 dB at
+200 nA at tt, with 3.1% THD at Q=1, and the closed loop settles to -0.81 dB at
+100 nA. The filter loses about 3 dB a section there because the half that is
+off collapses to a few pA (doc/failures.md, entry 21), and the closed loop
+makes up for it with Q, which is why thd_200na stays open.
 
 ## Tester procedure
 

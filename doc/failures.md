@@ -323,8 +323,9 @@ budget, so the fix belongs in the cells (entry 22).
 
 ## Sign-off time
 
-**28. The closed-loop benches set the sign-off's CPU time** (CI time, eight
-attempts). The clean-clone sign-off took about 245 CPU-minutes against 150,
+**28. The closed-loop benches set the sign-off's CPU time** (CI time, met
+after eight attempts). The clean-clone sign-off took about 245 CPU-minutes
+against 150,
 most of it in the 15 thd runs and the agc_step, agc_gain and channel
 transients. Their cost follows simulated time: the circuit needs 2 to 4 us
 steps under any step control, at about 14 ms of CPU a time point. Each of
@@ -343,8 +344,11 @@ these was tried on the nominal tt run and dropped:
 | 8 | agc_gain the same way | dropped: 50 pA at ss_cold needed every allowed run, and no mismatch run showed it holds |
 
 The shared harness and the two agc_step pairs run side by side cut wall time
-but not CPU. With attempt 7 the estimate from single runs is about 220
-CPU-minutes, so the budget is still missed. The search also showed that the
+but not CPU. With attempt 7 an estimate from single runs, timed while other
+simulations loaded the machine, gave about 220 CPU-minutes. The clean-clone
+`bash .ci/run` of commit f24a6ce then measured 146.2 CPU-minutes for the
+whole sign-off, layout included, and 22.5 minutes of wall time on 8 cores,
+which meets the budget with little to spare. The search also showed that the
 old 25 ms settle leaves the thd gains up to 0.35 dB short of their settled
 value at ff_hot while passing the 0.1 dB drift test. The other closed-loop
 benches keep that settle, and the same search with a 10 ms first step is the

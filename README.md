@@ -124,8 +124,8 @@ leave unchanged (THD 3.25%, HD2 1.01%, peak 56.43 dB). The leading groups:
 
 doc/failures.md (entry 7) has the whole table. A group step moves all its
 members together, so it overstates independent draws by about the square root
-of the member count, and the cross sinks and charging devices still lead after
-that correction. The even harmonics therefore come mostly from the loops'
+of the member count, and the cross sinks and charging devices still come
+first after that correction. The even harmonics therefore come mostly from the loops'
 own translinear devices, which carry the other half's state in the half that
 is off, rather than from the small bias units.
 

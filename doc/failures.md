@@ -117,8 +117,7 @@ gave 5.4% a device for pfet_01v8 and nfet_01v8 1/4 and 7.9% for the lvt pfet
 members together, so it overstates what independent draws give by about the
 square root of the member count (12 charging devices, 8 cross sinks, 4
 damping sinks, 1 IQ diode). Even after that correction the cross sinks and
-the charging devices lead, so the even
-harmonics come mostly from the translinear devices of the loops, which carry
+the charging devices come first, so the even harmonics come mostly from the translinear devices of the loops, which carry
 the other half's state in the half that is off. A step on one group also
 shifts every section the same way, so the peak column understates how much
 detuning between sections lowers the peak over random draws.

@@ -154,7 +154,9 @@ clean-clone CI run.
        sections peak between 3.20 and 3.60 kHz.
      - serious
      - Every section at one f0 and Q, the inner nodes of each loop within
-       the budget of finding 17, and the IQ floor from Io/IQ = 5.
+       the budget of finding 17, and the IQ floor from Io/IQ = 5. One step
+       a device then showed that the next section's charging-device gate,
+       not the inner nodes, sets Q10 (doc/failures.md, entry 29).
      - project rows q10_qmax (4.5 to 6.7) and q10_q1 (0.74 to 1.1) at every
        corner, testmode bench
    * - 15

@@ -353,3 +353,55 @@ value at ff_hot while passing the 0.1 dB drift test. The other closed-loop
 benches keep that settle, and the same search with a 10 ms first step is the
 next thing to try on them.
 
+## Selectivity
+
+**29. Q10 at maximum Q half the OZGF's** (q10_qmax and q10_q1, open after
+three recorded attempts). These runs are plain ngspice AC runs in test mode
+on copies of the present cells, with the 2P1Z schematic (which reads 56.43 dB
+at 3.42 kHz and Q10 2.77 at tt, against 56.8 dB and 2.49 with the extracted
+biquad). Each section was read as the ratio of its differential level-node
+voltage to its input's. At Q=1 the four sections agree within 3% (3.35 to
+3.40 kHz, Q 0.91 to 0.94, the 2P1Z peaking at 3.54 kHz). At maximum Q they
+spread from Q 5.1 to 7.9, and the response splits into humps (56.3 dB at
+3.46 kHz, 53.4 dB at 3.80 kHz and 49.2 dB at 4.17 kHz), a plateau that widens
+the 10 dB band.
+
+One deliberate step at a time (each on one device kind in both halves of
+every biquad) shows what sets it:
+
+| Step | Peak at maximum Q, dB | q10_qmax | q10_q1 |
+|---|---|---|---|
+| none | 56.43 | 2.77 | 0.783 |
+| +20 fF at the pfet mirror gates | +2.32 | 2.77 | 0.807 |
+| +20 fF at the copy diodes | +1.57 | 2.76 | 0.793 |
+| +20 fF at the level nodes of state 1 | +1.94 | 2.77 | 0.795 |
+| +20 fF at the output level nodes | +2.03 | 2.77 | 0.794 |
+| +10 fF gate to source on XMIU and XMIL | -1.83 | 2.45 | 0.771 |
+| +10 fF gate to source on XMXU and XMXL | +0.26 | 2.75 | 0.781 |
+| an ideal buffer on the XMIU and XMIL gates (diagnostic) | 73.5 | 9.32 | 0.816 |
+
+The inner nodes set the height of the peak, while Q10 is set by the next
+section's charging device. XMIU carries about 41 fF from its gate to its
+source and well, and its source is the next section's capacitor node, so each
+section's output level node (about 46 nS at Io) also carries the next
+section's state, and the four resonators pull on each other.
+
+| Attempt | Change | tt: cf_q1, peak_qmax, q10_qmax, q10_q1 | Other corners |
+|---|---|---|---|
+| 1 | copy chains at 2 and at 4 times the state (reader, mirror and copy diode m=2 or m=4) | 2.54 kHz, 56.6 dB, 3.66, 0.767 at m=4 | not run |
+| 2 | pfet mirrors 2/1 and 1.85/1 instead of 4/2 and 3.7/2 | 3.09 kHz, 54.4 dB, 2.77, 0.823 | not run |
+| 2 | every lvt nfet of the loops at l=2 and half width, level branches at 4 Io, zero device at l=14 | 3.19 kHz, 57.3 dB, 5.02, 0.804 | ss_cold 2.69 kHz, 54.4 dB, 4.74, 0.778; ff_hot 3.46 kHz, 54.5 dB, 4.62, 0.743 |
+| 3 | damping sinks scaled per section (1.0, 1.2, 1.42, 1.43) | 2.23 kHz, 50.4 dB, 2.82, 0.541 | not run |
+| 3 | IQ floor string cut from 10 units to 7 | 2.81 kHz, 48.9 dB, 2.71, 0.783 | not run |
+
+The second form of attempt 2 meets both Q10 rows, the peak and cf_q1 at all
+three corners at nominal, and the power bench reads 0.733 uW at tt. Over
+seeds 1 to 4 at tt, though, it reads Q10 2.86 to 3.96 and a peak of 42.9 to
+57.7 dB, because a quarter of the gate area doubles the device mismatch. The
+ideal buffer with a six-unit IQ floor read Q10 5.00, 55.6 dB, cf_q1 2.85 kHz
+and q10_q1 0.839 at tt. The next step is therefore a real buffer for each
+destination gate (a separate level branch or a follower a section), keeping
+l=4 for matching, with the IQ floor raised once the coupling is gone, since
+the unloaded sections reach Q 8 to 18 at the present floor. THD, compression,
+ringdown, PSR, start-up and the AGC benches were not run on any of these
+copies, nor any mismatch beyond four seeds at tt.

@@ -1,0 +1,326 @@
+`timescale 1s / 1fs
+
+// The channel is four biquad sections that share one w0 and Q, three low-pass
+// and a two-pole, one-zero section, followed by the output copy, the detector
+// integrator and the law from Ipd to IQ that closes the loop. The parameters
+// come from a text file read by load(), fitted to the transistors at one
+// corner, and start() sets the model stepping on its own fixed time step.
+// Currents are reals in amperes, and Ipd, q and f0_hz can be read from outside.
+module ronzgf_model (
+  input  real  iin,
+  input  logic test,
+  input  logic qmax,
+  input  logic tpsel1,
+  input  logic tpsel0,
+  output real  iout,
+  output real  tp
+);
+
+  localparam int LAW_MAX = 256;
+  localparam int STEPS_PER_CYCLE = 64;
+  localparam real PI = 3.14159265358979323846;
+
+  // parameters
+  string corner;
+  real f0_q1_hz, q_q1, f0_qmax_hz, q_qmax, gain, iq_floor;
+  real det_gain, det_floor_a, attack_s, release_s, cf_qmax_hz;
+  real law_ipd[0:LAW_MAX-1], law_log_ipd[0:LAW_MAX-1], law_ratio[0:LAW_MAX-1];
+  int  law_points;
+  real max_step_s;
+
+  // state
+  real y[0:3], v[0:3];
+  real u_last, ipd, ratio, q, f0_hz;
+  real step_s, attack_factor, release_factor;
+  bit  loaded, running;
+  event stepped;
+
+  // text parsing
+  function automatic bit is_space(byte c);
+    return c == 8'd32 || c == 8'd9 || c == 8'd13 || c == 8'd10;
+  endfunction
+
+  function automatic bit is_digit(byte c);
+    return c >= "0" && c <= "9";
+  endfunction
+
+  function automatic bit is_number(input string text);
+    int i = 0;
+    int digits = 0;
+    int n = text.len();
+    if (i < n && (text[i] == "+" || text[i] == "-")) i++;
+    while (i < n && is_digit(text[i])) begin i++; digits++; end
+    if (i < n && text[i] == ".") begin
+      i++;
+      while (i < n && is_digit(text[i])) begin i++; digits++; end
+    end
+    if (digits == 0) return 0;
+    if (i < n && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      digits = 0;
+      if (i < n && (text[i] == "+" || text[i] == "-")) i++;
+      while (i < n && is_digit(text[i])) begin i++; digits++; end
+      if (digits == 0) return 0;
+    end
+    return i == n;
+  endfunction
+
+  // words of one line, up to any comment
+  string words[$];
+
+  task automatic split(input string line);
+    int start = -1;
+    words.delete();
+    for (int i = 0; i <= line.len(); i++) begin
+      if (i == line.len() || is_space(line[i]) || line[i] == "#") begin
+        if (start >= 0) words.push_back(line.substr(start, i - 1));
+        start = -1;
+        if (i < line.len() && line[i] == "#") break;
+      end else if (start < 0) begin
+        start = i;
+      end
+    end
+  endtask
+
+  function automatic real f0_at(real r);
+    return f0_qmax_hz + (f0_q1_hz - f0_qmax_hz) * (r - iq_floor) / (1.0 - iq_floor);
+  endfunction
+
+  function automatic real inverse_q_at(real r);
+    real inverse;
+    inverse = 1.0 / q_qmax + (1.0 / q_q1 - 1.0 / q_qmax) * (r - iq_floor) / (1.0 - iq_floor);
+    return inverse > 0.02 ? inverse : 0.02;
+  endfunction
+
+  // law from Ipd to IQ/IQ(Q=1), linear in log Ipd and clamped at both ends
+  function automatic real law_at(real current);
+    real position;
+    int low, high, middle;
+    if (current <= law_ipd[0]) return law_ratio[0];
+    if (current >= law_ipd[law_points-1]) return law_ratio[law_points-1];
+    low = 0;
+    high = law_points - 1;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (law_ipd[middle] <= current) low = middle;
+      else high = middle;
+    end
+    position = ($ln(current) - law_log_ipd[low]) / (law_log_ipd[high] - law_log_ipd[low]);
+    return law_ratio[low] + (law_ratio[high] - law_ratio[low]) * position;
+  endfunction
+
+  function automatic real ratio_now();
+    if (test === 1'b1) return qmax === 1'b1 ? iq_floor : 1.0;
+    return law_at(ipd);
+  endfunction
+
+  // parameter file
+  task automatic load(input string path, output string error);
+    string names[11] = '{"f0_q1_hz", "q_q1", "f0_qmax_hz", "q_qmax", "gain", "iq_floor",
+                         "det_gain", "det_floor_a", "attack_s", "release_s", "cf_qmax_hz"};
+    real values[11];
+    bit found[11];
+    bit have_corner;
+    string line, where;
+    int file, number, index;
+    real first, second, top_hz, low_ratio, high_ratio;
+
+    error = "";
+    loaded = 0;
+    running = 0;
+    law_points = 0;
+    have_corner = 0;
+    foreach (found[i]) found[i] = 0;
+
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      error = $sformatf("cannot open parameter file %s", path);
+      return;
+    end
+
+    number = 0;
+    while (error == "" && $fgets(line, file) > 0) begin
+      number++;
+      where = $sformatf("%s line %0d", path, number);
+      split(line);
+      if (words.size() == 0) continue;
+
+      if (words[0] == "corner") begin
+        if (words.size() != 2) error = $sformatf("%s: corner takes one name", where);
+        else if (have_corner) error = $sformatf("%s: corner given twice", where);
+        else begin corner = words[1]; have_corner = 1; end
+        continue;
+      end
+
+      if (words[0] == "law") begin
+        if (words.size() != 3 || !is_number(words[1]) || !is_number(words[2])) begin
+          error = $sformatf("%s: law takes two numbers, IPD_A and RATIO", where);
+          continue;
+        end
+        first = words[1].atoreal();
+        second = words[2].atoreal();
+        if (law_points == LAW_MAX)
+          error = $sformatf("%s: more than %0d law points", where, LAW_MAX);
+        else if (first <= 0.0 || second <= 0.0)
+          error = $sformatf("%s: law values must be positive", where);
+        else if (law_points > 0 && first <= law_ipd[law_points-1])
+          error = $sformatf("%s: law Ipd not ascending", where);
+        else begin
+          law_ipd[law_points] = first;
+          law_log_ipd[law_points] = $ln(first);
+          law_ratio[law_points] = second;
+          law_points++;
+        end
+        continue;
+      end
+
+      index = -1;
+      foreach (names[i]) if (words[0] == names[i]) index = i;
+      if (index < 0)
+        error = $sformatf("%s: unknown name %s", where, words[0]);
+      else if (words.size() != 2 || !is_number(words[1]))
+        error = $sformatf("%s: %s takes one number", where, words[0]);
+      else if (found[index])
+        error = $sformatf("%s: %s given twice", where, words[0]);
+      else begin
+        values[index] = words[1].atoreal();
+        found[index] = 1;
+      end
+    end
+    $fclose(file);
+    if (error != "") return;
+
+    // completeness
+    if (!have_corner) error = $sformatf("%s: corner missing", path);
+    foreach (names[i]) if (error == "" && !found[i]) error = $sformatf("%s: %s missing", path, names[i]);
+    if (error == "" && law_points < 8)
+      error = $sformatf("%s: law has %0d points, at least 8 needed", path, law_points);
+    if (error != "") return;
+
+    f0_q1_hz = values[0];
+    q_q1 = values[1];
+    f0_qmax_hz = values[2];
+    q_qmax = values[3];
+    gain = values[4];
+    iq_floor = values[5];
+    det_gain = values[6];
+    det_floor_a = values[7];
+    attack_s = values[8];
+    release_s = values[9];
+    cf_qmax_hz = values[10];
+
+    // ranges
+    if (f0_q1_hz <= 0.0 || f0_q1_hz > 1e6) error = "f0_q1_hz outside 0 to 1 MHz";
+    else if (f0_qmax_hz <= 0.0 || f0_qmax_hz > 1e6) error = "f0_qmax_hz outside 0 to 1 MHz";
+    else if (cf_qmax_hz <= 0.0 || cf_qmax_hz > 1e6) error = "cf_qmax_hz outside 0 to 1 MHz";
+    else if (q_q1 <= 0.0 || q_q1 > 50.0) error = "q_q1 outside 0 to 50";
+    else if (q_qmax <= 0.0 || q_qmax > 50.0) error = "q_qmax outside 0 to 50";
+    else if (gain <= 0.0) error = "gain must be positive";
+    else if (iq_floor <= 0.0 || iq_floor >= 1.0) error = "iq_floor must lie between 0 and 1";
+    else if (det_gain <= 0.0) error = "det_gain must be positive";
+    else if (det_floor_a <= 0.0 || det_floor_a > 1e-3) error = "det_floor_a outside 0 to 1 mA";
+    else if (attack_s <= 0.0 || attack_s > 100.0) error = "attack_s outside 0 to 100 s";
+    else if (release_s <= 0.0 || release_s > 100.0) error = "release_s outside 0 to 100 s";
+    if (error != "") begin
+      error = $sformatf("%s: %s", path, error);
+      return;
+    end
+
+    // f0 is linear in r, so its ends over the law and both test values bound it
+    low_ratio = iq_floor;
+    high_ratio = 1.0;
+    for (int i = 0; i < law_points; i++) begin
+      if (law_ratio[i] < low_ratio) low_ratio = law_ratio[i];
+      if (law_ratio[i] > high_ratio) high_ratio = law_ratio[i];
+    end
+    top_hz = cf_qmax_hz;
+    if (f0_at(low_ratio) <= 0.0 || f0_at(high_ratio) <= 0.0) begin
+      error = $sformatf("%s: f0 falls to zero within the law's range", path);
+      return;
+    end
+    if (f0_at(low_ratio) > top_hz) top_hz = f0_at(low_ratio);
+    if (f0_at(high_ratio) > top_hz) top_hz = f0_at(high_ratio);
+    max_step_s = 1.0 / (STEPS_PER_CYCLE * top_hz);
+    loaded = 1;
+  endtask
+
+  // Trapezoidal rule on each section's two states, with the integrator gain
+  // w0 h/2 pre-warped to tan(w0 h/2) so that every section resonates exactly
+  // at w0. At a step of 1/64 cycle the four sections at Q=5 then stay within
+  // 0.03 dB of |H(jw)| from 1 to 4 kHz.
+  task automatic start(input real step, output string error);
+    error = "";
+    if (!loaded) error = "model started before its parameters were loaded";
+    else if (step <= 0.0 || step > max_step_s * (1.0 + 1e-9))
+      error = $sformatf("time step %g s outside 0 to %g s", step, max_step_s);
+    if (error != "") return;
+
+    step_s = step;
+    attack_factor = 1.0 - $exp(-step_s / attack_s);
+    release_factor = 1.0 - $exp(-step_s / release_s);
+    foreach (y[k]) begin
+      y[k] = 0.0;
+      v[k] = 0.0;
+    end
+    u_last = iin;
+    ipd = det_gain * det_floor_a;
+    ratio = ratio_now();
+    q = 1.0 / inverse_q_at(ratio);
+    f0_hz = f0_at(ratio);
+    iout = 0.0;
+    tp = 0.0;
+    running = 1;
+  endtask
+
+  task automatic stop();
+    running = 0;
+  endtask
+
+  task automatic advance();
+    real a, inverse_q, determinant, u_next, u_old, right_y, right_v, channel, det, target;
+
+    // damping and tuning from IQ
+    ratio = ratio_now();
+    inverse_q = inverse_q_at(ratio);
+    q = 1.0 / inverse_q;
+    f0_hz = f0_at(ratio);
+    a = $tan(PI * f0_hz * step_s);
+    determinant = 1.0 + a * inverse_q + a * a;
+
+    // sections, each fed by the updated output of the one before
+    u_old = u_last;
+    u_next = iin;
+    u_last = iin;
+    for (int k = 0; k < 4; k++) begin
+      right_y = y[k] + a * v[k];
+      right_v = v[k] - a * y[k] - a * inverse_q * v[k] + a * (u_old + u_next);
+      u_old = y[k];
+      y[k] = ((1.0 + a * inverse_q) * right_y + a * right_v) / determinant;
+      v[k] = (right_v - a * right_y) / determinant;
+      u_next = y[k];
+    end
+    channel = gain * (v[3] + y[3] / 10.0);
+
+    // detector
+    det = channel / 10.0;
+    target = det_gain * $sqrt(det * det + det_floor_a * det_floor_a);
+    ipd = ipd + (target - ipd) * (target > ipd ? attack_factor : release_factor);
+
+    // test mux
+    case ({tpsel1, tpsel0})
+      2'b01: begin iout = channel; tp = ipd; end
+      2'b10: begin iout = 0.0; tp = channel; end
+      default: begin iout = channel; tp = 0.0; end
+    endcase
+  endtask
+
+  always begin
+    wait (running);
+    #(step_s);
+    if (running) begin
+      advance();
+      -> stepped;
+    end
+  end
+
+endmodule

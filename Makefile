@@ -86,3 +86,37 @@ mismatch-gain: tools layout
 	echo "== closed-loop gain at 50 pA, each sample"; \
 	awk -F, '$$1 == "gain_50pa" { printf "%-14s %s %s\n", $$2, $$3, $$4; found++ } END { exit found != 5 }' $$values || status=1; \
 	exit $$status
+
+# real-number model: its testbench, then the run driver on good, garbled and missing parameters
+MODEL_BUILD := build/model
+MODEL_PARAMS := tests/cases/model_params_typical.txt
+MODEL_GARBLED := tests/cases/model_params_garbled.txt
+
+.PHONY: model-check
+
+model-check:
+	@for tool in iverilog vvp; do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "make: $$tool not found, nothing was run" >&2; exit 1; }; \
+	done
+	@mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $(MODEL_BUILD)/ronzgf_tb.vvp model/ronzgf.sv model/ronzgf_tb.sv
+	iverilog -g2012 -o $(MODEL_BUILD)/ronzgf_run.vvp model/ronzgf.sv model/ronzgf_run.sv
+	@status=0; vvp -n $(MODEL_BUILD)/ronzgf_tb.vvp +params=$(MODEL_PARAMS) >$(MODEL_BUILD)/tb.log 2>&1 || status=1; \
+	cat $(MODEL_BUILD)/tb.log; \
+	test $$status -eq 0 && grep -q "^model-check: [0-9]* checks passed" $(MODEL_BUILD)/tb.log \
+	  || { echo "make: model testbench failed" >&2; exit 1; }
+	@vvp -n $(MODEL_BUILD)/ronzgf_run.vvp +params=$(MODEL_PARAMS) +freq=3275 +level=3e-9 >$(MODEL_BUILD)/run.log 2>&1 \
+	  || { cat $(MODEL_BUILD)/run.log; echo "make: run driver failed on $(MODEL_PARAMS)" >&2; exit 1; }
+	@for name in gain_db ipd q f0_hz; do \
+	  grep -Eq "^$$name = [-+0-9.eE]+$$" $(MODEL_BUILD)/run.log || { cat $(MODEL_BUILD)/run.log; echo "make: run driver printed no $$name" >&2; exit 1; }; \
+	done
+	@echo "run driver on $(MODEL_PARAMS) at 3 nA: $$(tr '\n' ' ' <$(MODEL_BUILD)/run.log)"
+	@rm -f $(MODEL_BUILD)/missing_params.txt
+	@for params in $(MODEL_GARBLED) $(MODEL_BUILD)/missing_params.txt; do \
+	  if vvp -n $(MODEL_BUILD)/ronzgf_run.vvp +params=$$params +freq=3275 +level=3e-9 >$(MODEL_BUILD)/refused.log 2>&1; then \
+	    echo "make: run driver accepted $$params" >&2; exit 1; \
+	  fi; \
+	  grep -q "^Error:" $(MODEL_BUILD)/refused.log || { echo "make: run driver gave no Error line for $$params" >&2; exit 1; }; \
+	  echo "run driver refused $$params: $$(grep -m1 '^Error:' $(MODEL_BUILD)/refused.log)"; \
+	done
+

@@ -92,7 +92,7 @@ MODEL_BUILD := build/model
 MODEL_PARAMS := tests/cases/model_params_typical.txt
 MODEL_GARBLED := tests/cases/model_params_garbled.txt
 
-.PHONY: model-check
+.PHONY: model-check sweeps
 
 model-check:
 	@for tool in iverilog vvp; do \
@@ -120,3 +120,11 @@ model-check:
 	  echo "run driver refused $$params: $$(grep -m1 '^Error:' $(MODEL_BUILD)/refused.log)"; \
 	done
 
+# outside CI: the model's level, frequency and step sweeps into build/sweeps
+sweeps:
+	@test -n "$(PARAMS)" || { echo "make: pass PARAMS=FILE, a model parameter file (tests/cases/model_params_typical.txt is a test input)" >&2; exit 1; }
+	@test -f "$(PARAMS)" || { echo "make: $(PARAMS) not found" >&2; exit 1; }
+	@for tool in iverilog vvp $(PYTHON); do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "make: $$tool not found, nothing was run" >&2; exit 1; }; \
+	done
+	$(PYTHON) scripts/model_sweeps.py $(PARAMS)

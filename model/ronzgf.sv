@@ -1,11 +1,10 @@
 `timescale 1s / 1fs
 
-// The channel is four biquad sections that share one w0 and Q, three low-pass
-// and a two-pole, one-zero section, followed by the output copy, the detector
-// integrator and the law from Ipd to IQ that closes the loop. The parameters
-// come from a text file read by load(), fitted to the transistors at one
-// corner, and start() sets the model stepping on its own fixed time step.
-// Currents are reals in amperes, and Ipd, q and f0_hz can be read from outside.
+// Real-number model of the ronzgf channel. Four biquad sections share one w0
+// and Q, three low-pass and one two-pole, one-zero, and a tenth of the output
+// feeds a detector whose current Ipd sets Q through the closed-loop law.
+// load() reads the parameters fitted to the transistors at one corner, and
+// start() sets the model stepping on its own fixed time step.
 module ronzgf_model (
   input  real  iin,
   input  logic test,
@@ -226,7 +225,8 @@ module ronzgf_model (
       return;
     end
 
-    // f0 is linear in r, so its ends over the law and both test values bound it
+    // Step limit of 1/64 cycle at the highest f0. f0 is linear in r, so its
+    // ends over the law and both test values bound it.
     low_ratio = iq_floor;
     high_ratio = 1.0;
     for (int i = 0; i < law_points; i++) begin
@@ -246,8 +246,8 @@ module ronzgf_model (
 
   // Trapezoidal rule on each section's two states, with the integrator gain
   // w0 h/2 pre-warped to tan(w0 h/2) so that every section resonates exactly
-  // at w0. At a step of 1/64 cycle the four sections at Q=5 then stay within
-  // 0.03 dB of |H(jw)| from 1 to 4 kHz.
+  // at w0. At 1/64 cycle and Q=5 the four sections then stay within 0.035 dB
+  // of |H(jw)| from 0.3 to 1.1 f0, where plain trapezoidal steps reach 0.2 dB.
   task automatic start(input real step, output string error);
     error = "";
     if (!loaded) error = "model started before its parameters were loaded";

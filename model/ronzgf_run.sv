@@ -1,6 +1,6 @@
 `timescale 1s / 1fs
 
-// Run driver: one tone through the channel model until it settles, then its figures
+// Runs one tone through the channel model until it settles and prints its figures
 module ronzgf_run;
 
   localparam int WINDOW = 8;

@@ -126,9 +126,10 @@ module ronzgf_run;
     dut.load(params, error);
     if (error != "") fail(error);
 
-    // A whole number of steps a tone cycle keeps the DFT windows exact.
+    // A whole number of steps a tone cycle keeps the DFT windows exact. Tones
+    // above the model's own limit also get 64 steps, to hold the warping there.
     per_cycle = $rtoi($ceil(1.0 / (freq * dut.max_step_s) - 1e-9));
-    if (per_cycle < 16) per_cycle = 16;
+    if (per_cycle < 64) per_cycle = 64;
     step = 1.0 / (freq * per_cycle);
     table_sin = new[per_cycle];
     table_cos = new[per_cycle];

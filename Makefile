@@ -67,7 +67,7 @@ inner-nodes: layout
 	$(SIGNOFF) extract signoff/ronzgf_biquad_2p1z.toml
 	$(PYTHON) layout/inner_nodes.py
 
-test: pytest layout
+test: pytest model-check layout
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; exit $$status
 

@@ -86,3 +86,46 @@ mismatch-gain: tools layout
 	echo "== closed-loop gain at 50 pA, each sample"; \
 	awk -F, '$$1 == "gain_50pa" { printf "%-14s %s %s\n", $$2, $$3, $$4; found++ } END { exit found != 5 }' $$values || status=1; \
 	exit $$status
+
+# datasheet, outside CI: the transistor THD sweep, the plots and the generated tables
+# Each figure names its run, so RUN (and MODEL_RUN for the model's curves) must
+# say which run made the files given here.
+THD_SWEEP := signoff/sweeps/ronzgf_sweeps.toml
+THD_CORNER ?= tt
+SWEEPS ?= build/sweeps
+RUN ?=
+MODEL_RUN ?=
+THD_RUN ?=
+VALUES ?= build/signoff/ronzgf/spec/values.csv
+PSR_DIR ?= build/signoff/ronzgf.sim.psr/spec/psr/tt
+NOISE_DIR ?= build/signoff/ronzgf.sim.noise/spec/noise/tt
+PLOT_PYTHON ?= $(PYTHON)
+
+.PHONY: sweep-thd plots datasheet
+
+sweep-thd: tools layout
+	@status=0; $(SIGNOFF) sim $(THD_SWEEP) thd_sweep --corner $(THD_CORNER) || status=1; \
+	table=build/signoff/ronzgf_sweeps.sim.thd_sweep/spec/thd_sweep/$(THD_CORNER)/thd.csv; \
+	if [ -s $$table ]; then \
+	  mkdir -p $(SWEEPS) && cp $$table $(SWEEPS)/thd.csv; \
+	  echo "== THD and gain at each level, $(THD_CORNER), into $(SWEEPS)/thd.csv"; \
+	  column -s, -t $(SWEEPS)/thd.csv; \
+	else echo "make: the sweep wrote no thd.csv" >&2; status=1; fi; \
+	record=$$(mktemp); times > $$record; \
+	tail -n 1 $$record | tr 'ms' '  ' | \
+	  awk '{ printf "== sweep CPU time: %.1f minutes (user %.1f, sys %.1f)\n", $$1 + $$2/60 + $$3 + $$4/60, $$1 + $$2/60, $$3 + $$4/60 }'; \
+	rm -f $$record; exit $$status
+
+plots:
+	@test -n "$(RUN)" -a -n "$(MODEL_RUN)" || { echo "make: plots needs RUN and MODEL_RUN, the runs that made its inputs" >&2; exit 1; }
+	$(PLOT_PYTHON) scripts/plots.py response --csv $(SWEEPS)/response.csv --run "$(MODEL_RUN)" --out doc/response.png
+	$(PLOT_PYTHON) scripts/plots.py level --agc $(SWEEPS)/agc_curve.csv --thd $(SWEEPS)/thd.csv \
+	  --run "$(MODEL_RUN)" --thd-run "$(or $(THD_RUN),$(RUN))" --out doc/level.png
+	$(PLOT_PYTHON) scripts/plots.py step --csv $(SWEEPS)/step.csv --run "$(MODEL_RUN)" --out doc/step.png
+	$(PLOT_PYTHON) scripts/plots.py psr --folder $(PSR_DIR) --run "$(RUN)" --out doc/psr.png
+	$(PLOT_PYTHON) scripts/plots.py noise --folder $(NOISE_DIR) --run "$(RUN)" --out doc/noise.png
+
+datasheet:
+	@test -n "$(RUN)" || { echo "make: datasheet needs RUN, the name of the run that wrote $(VALUES)" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py --values $(VALUES) --run "$(RUN)" \
+	  $(if $(THD_RUN),--thd $(SWEEPS)/thd.csv --thd-run "$(THD_RUN)")

@@ -231,7 +231,7 @@ def characteristics(rows, keys, configuration, run):
     header = ["| Parameter | Conditions | Limit | Typical | Spread | Unit | View | Status |", "|---" * 8 + "|"]
     ordered = ([row for row in rows if row.locked and not row.stretch] + [row for row in rows if row.stretch]
                + [row for row in rows if not row.locked and not row.stretch])
-    lines = [f"From the run {run}. Typical is the nominal tt run, and the spread covers every corner and "
+    lines = [f"Values from {run}. Typical is the nominal run at tt, and the spread covers every corner and "
              "mismatch sample of the row.", ""] + header
     for row in ordered:
         typical, spread, status = summary(row, is_pending(row, keys, configuration))
@@ -243,24 +243,38 @@ def characteristics(rows, keys, configuration, run):
     return "\n".join(lines)
 
 
+def level_text(amps):
+    for scale, unit in ((1e-6, "uA"), (1e-9, "nA"), (1e-12, "pA")):
+        if amps >= 0.999 * scale:
+            return f"{amps / scale:.3g} {unit}"
+    return f"{amps:.3g} A"
+
+
 def dynamic_range(thd_rows, noise_pa, thd_run, run):
     levels = worst_by_level(thd_rows)
     level, reached = level_at_thd([one[0] for one in levels], [one[1] for one in levels], THD_LIMIT_PCT)
     range_db = dynamic_range_db(level, noise_pa * 1e-12)
+    cases = {(round(math.log10(row["level_a"]), 6), row["case"]): row for row in thd_rows}
+    lines = ["| Input, rms | Input, peak | THD, Q=1 tone | THD, maximum-Q tone | Gain, Q=1 tone | Gain, maximum-Q tone |",
+             "|---|---|---|---|---|---|"]
+    for amps, _, _ in levels:
+        key = round(math.log10(amps), 6)
+        found = [cases.get((key, case)) for case in ("q1", "qmax")]
+        thd = [f"{one['thd_pct']:.2f}%" if one else "not run" for one in found]
+        gain = [f"{one['gain_db']:.1f} dB" if one else "not run" for one in found]
+        peak = next(one["peak_a"] for one in found if one)
+        lines.append(f"| {level_text(amps)} | {level_text(peak)} | {' | '.join(thd)} | {' | '.join(gain)} |")
+    lines += ["", f"THD and gain come from the distortion sweep ({thd_run}) on nominal devices, and the input "
+              f"noise of {noise_pa:.2f} pA rms from the noise row at tt ({run})."]
     at_peak = [one for one in levels if abs(one[0] * math.sqrt(2) / 200e-9 - 1) < 1e-3]
-    lines = ["| Level, rms | THD, larger case | Gain |", "|---|---|---|"]
-    lines += [f"| {number(one[0] * 1e9)} nA | {one[1]:.2f}% | {one[2]:.1f} dB |" for one in levels]
-    lines += ["", f"THD and gain from the distortion sweep {thd_run}, at tt with nominal devices. "
-              f"Input noise {noise_pa:.2f} pA rms from the noise row at tt in the run {run}."]
     if at_peak:
         point = at_peak[0][1]
-        word = "meets" if point <= THD_LIMIT_PCT else "misses"
-        lines.append(f"At 200 nA peak the sweep reads {point:.2f}%, which {word} the 5% limit even before mismatch.")
+        word = "meets" if point <= THD_LIMIT_PCT else "already misses"
+        lines.append(f"At 200 nA peak the larger THD is {point:.2f}%, which {word} the 5% limit on nominal devices.")
     if reached:
-        lines.append(f"THD reaches 5% at {number(level * 1e9)} nA rms (interpolated in log level), "
-                     f"so the dynamic range at 5% THD is {range_db:.1f} dB.")
+        lines.append(f"The THD reaches 5% at {level_text(level)} rms, so the dynamic range at 5% THD is {range_db:.1f} dB.")
     else:
-        lines.append(f"THD stays under 5% up to the loudest level of the sweep, {number(level * 1e9)} nA rms, "
+        lines.append(f"The THD stays under 5% up to the loudest level of the sweep, {level_text(level)} rms, "
                      f"so the dynamic range at 5% THD is at least {range_db:.1f} dB.")
     return "\n".join(lines)
 

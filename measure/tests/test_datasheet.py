@@ -229,7 +229,7 @@ def test_main_fills_the_table_and_keeps_the_rest(project):
     text = Path("datasheet.md").read_text()
     assert text.startswith("# ronzgf\n\nBefore.\n") and text.endswith("After.\n")
     assert "old table" not in text and "old range" in text
-    assert "From the run run A." in text
+    assert "Values from run A." in text
     table = [line for line in text.splitlines() if line.startswith("| ")]
     assert table[0].startswith("| Parameter |")
     names = [line.split("`")[1] for line in table[1:]]
@@ -248,7 +248,8 @@ def test_main_states_the_dynamic_range(project):
     text = Path("datasheet.md").read_text()
     assert "old range" not in text
     # 4% at 10 nA and 8% at 1 uA put 5% at 10^-7.5 A, 31.6 nA, which is 74.0 dB over 6.3 pA
-    assert "31.6 nA rms" in text and "74.0 dB" in text
+    assert "at 31.6 nA rms" in text and "74.0 dB" in text
+    assert "| 10 nA | 14.1 nA | 4.00% | 3.00% | 20.0 dB | 21.0 dB |" in text
 
 
 def test_main_fails_without_the_markers(project):

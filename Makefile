@@ -109,7 +109,7 @@ sweep-thd: tools layout
 	if [ -s $$table ]; then \
 	  mkdir -p $(SWEEPS) && cp $$table $(SWEEPS)/thd.csv; \
 	  echo "== THD and gain at each level, $(THD_CORNER), into $(SWEEPS)/thd.csv"; \
-	  column -s, -t $(SWEEPS)/thd.csv; \
+	  awk -F, '{ printf "%-12s %-12s %-5s %-9s %s\n", $$1, $$2, $$3, $$4, $$5 }' $(SWEEPS)/thd.csv; \
 	else echo "make: the sweep wrote no thd.csv" >&2; status=1; fi; \
 	record=$$(mktemp); times > $$record; \
 	tail -n 1 $$record | tr 'ms' '  ' | \

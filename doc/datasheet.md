@@ -309,7 +309,11 @@ names the run that made it.
 | `make plots` | the PNGs of this document from those files and from the psr and noise run folders | the transistor plots only, drawn one by one with scripts/plots.py |
 | `make datasheet` | the generated tables of this document from a sign-off run's values file | clean-clone CI run of commit f24a6ce, sweep of commit e7a6770 |
 
-`make plots` needs RUN and MODEL_RUN (the names of the runs that made its
-inputs), and takes SWEEPS, PSR_DIR and NOISE_DIR for the input folders. `make
-datasheet` needs RUN and VALUES, and with THD_RUN it also restates the dynamic
-range from SWEEPS/thd.csv.
+`make plots` needs RUN and MODEL_RUN, the names of the runs that made its
+inputs, and a Python with matplotlib in PLOT_PYTHON. SWEEPS names the folder of
+the sweeps' CSV files, THD_RUN the run of the THD sweep when it differs from
+RUN, and PSR_DIR and NOISE_DIR the run folders of `signoff sim
+signoff/ronzgf.toml psr --corner tt --samples 0` and of the same command for the
+noise bench. `make datasheet` needs RUN and VALUES (a sign-off's
+spec/values.csv), and with THD_RUN it also restates the dynamic range from
+SWEEPS/thd.csv.

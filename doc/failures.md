@@ -338,9 +338,9 @@ these was tried on the nominal tt run and dropped:
 | 4 | breakpoints only over the measured cycles | ngspice cuts each step after a breakpoint to a tenth |
 | 5 | thd at a 5 us limit with a 100 kHz grid source | 377 s against 396 s, and the maximum-Q run failed its settling test |
 | 6 | agc_gain 100 nA runs at a 5 us limit | 370 s, and the 100 nA gain moved by 0.08 dB |
-
 | 7 | thd starts each case at full level from a detector voltage found by two probes and secant steps | kept: 209, 257 and 157 s at tt, ss_cold and ff_hot against 303, 283 and 382 s, THD within 0.05 points |
 | 8 | agc_gain the same way | dropped: 50 pA at ss_cold needed every allowed run, and no mismatch run showed it holds |
+| 9 | agc_gain's two 100 nA runs alone the same way, with truncation-error steps under 1/32 cycle; the 50 pA and 100 pA runs keep their 25 ms from rest | kept: 2.7, 2.5 and 2.7 CPU-minutes at tt, ss_cold and ff_hot against 4.0 and 3.3 for the old deck at tt and ss_cold under the same load; the 100 nA gain moved by 0.03, 0.10 and 0.15 dB (more settled), gain_drop 40.81, 40.80 and 37.53 dB |
 
 The shared harness and the two agc_step pairs run side by side cut wall time
 but not CPU. With attempt 7 an estimate from single runs, timed while other

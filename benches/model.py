@@ -11,7 +11,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "measure"))
 
 import model_params  # noqa: E402
-from model import LEVELS, ipd_from_cap, model_figures, transistor_run, worst_error  # noqa: E402
+from model_compare import LEVELS, ipd_from_cap, model_figures, transistor_run, worst_error  # noqa: E402
 from waves import MeasureError, emit  # noqa: E402
 
 BLOCKS = {"testmode": "testmode.sp", "agc_law": "agc_law.sp", "detector": "detector.sp"}

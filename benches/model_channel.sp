@@ -13,10 +13,14 @@ Btone 0 innorton I={amp}*min(time/20u,1)*sin(2*pi*{fc}*time)
 
 .control
 * The tone starts at full level from a searched detector capacitor voltage, as
-* in the distortion bench. Two 10-cycle probes and secant steps look for the
-* start whose capacitor drift over cycles 6 to 10 vanishes. The measured run
-* of 18 cycles repeats that test, takes a further secant step at most twice,
-* and fails if the drift over cycles 10 to 18 stays above 0.06 V/s.
+* in the distortion bench, so the loop needs a few cycles instead of 25 ms.
+* Each run reads the capacitor drift over cycles 6 to 10. While the drift is
+* above 0.3 V/s (about 2 mV from the settled start) a run is a 10-cycle probe,
+* and after that an 18-cycle measured run, which must also hold its drift
+* over cycles 10 to 18 under 0.06 V/s. The next start comes from the slope
+* of drift against start between runs at least 1 mV apart, which a noisy
+* pair of near starts would spoil, and from a 7 ms loop time constant for
+* the first step. Six runs, three of them measured, are allowed.
 * Steps follow the truncation error under a limit of 1/32 cycle, which keeps
 * the trapezoidal warping of the resonance under 0.05 dB.
 set num_threads=1
@@ -32,23 +36,27 @@ set probestop = "$&span"
 set grid = "$&grid"
 let span = 18/tone
 set tstop = "$&span"
-
 set guess = "$&start"
 
 set settled = 0
-foreach run 1 2 3 4 5
+set measure = 0
+set measured = 0
+set slope = 0
+foreach run 1 2 3 4 5 6
   if $settled = 0
     alterparam vcap=$guess
     reset
-    if $run < 3
+    if $measure = 0
       tran $grid $probestop 0 $limit
       linearize v(x1.xlpf.cap)
       let cap = v(x1.xlpf.cap)
       let rate = (mean(cap[800,999]) - mean(cap[600,799]))*tone/2
       echo search: probe from $guess V drifts $&rate V/s
     else
+      let count = $measured + 1
+      set measured = "$&count"
       tran $grid $tstop 0 $limit
-      set measured = $curplot
+      set plot = $curplot
       linearize v(x1.xlpf.cap)
       let cap = v(x1.xlpf.cap)
       let rate = (mean(cap[800,999]) - mean(cap[600,799]))*tone/2
@@ -56,23 +64,34 @@ foreach run 1 2 3 4 5
       echo search: run from $guess V drifts $&rate V/s, then $&drift V/s while measured
       if abs(rate) < 0.06 & abs(drift) < 0.06
         set settled = 1
-        setplot $measured
+        setplot $plot
         wrdata model_channel.txt i(vin) i(vout) v(x1.xlpf.cap)
       end
     end
     if $settled = 0
-      if $run = 1
-        let next = $guess + rate*5e-3
+      if $run > 1
+        let apart = $guess - $last
+        if abs(apart) > 1m
+          let slope = (rate - $lastrate)/apart
+          set slope = "$&slope"
+        end
+      end
+      if $slope = 0
+        let next = $guess + rate*7m
       else
-        if abs(rate - $lastrate) < 1e-3
-          echo Error: the detector drift does not change with its start, so no settled state was found
+        if $slope > -1
+          echo Error: the detector drift does not fall as its start rises, so no settled state was found
           quit 1
         end
-        let next = $guess - rate*($guess - $last)/(rate - $lastrate)
+        let next = $guess - rate/$slope
       end
       let move = next - $guess
       if abs(move) > 0.05
         let next = $guess + 0.05*move/abs(move)
+      end
+      set measure = 0
+      if abs(rate) < 0.3 & $measured < 3
+        set measure = 1
       end
       set last = $guess
       set lastrate = "$&rate"
@@ -81,7 +100,7 @@ foreach run 1 2 3 4 5
   end
 end
 if $settled = 0
-  echo Error: the detector still drifts after three measured runs, so the loop did not settle
+  echo Error: the detector still drifts after six runs, so the loop did not settle
   quit 1
 end
 .endc

@@ -30,6 +30,7 @@ Rqmax nqmax qmax 1k
 
 * damping sink replicas, as in ronzgf_biquad_lp
 * Their drains sit at 0.27 V, the quiescent capacitor node of a biquad at tt.
+* The ratio to IQ at Q=1 moves by 0.02% between 0.2 and 0.35 V.
 Xsink_u drain_u iq_u 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
 Xsink_l drain_l iq_l 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
 Vdrain_u drain_u 0 0.27

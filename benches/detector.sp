@@ -55,7 +55,7 @@ let high = ipd_a[20]
 set low = "$&low"
 set high = "$&high"
 
-* gain at 5 nA, against the ideal rectified sum of the pin current
+* gain at 5 nA, over the sum that the splitter law gives for the pin current
 let pin = pin_a[17]
 let ipd = ipd_a[17]
 set pin = "$&pin"

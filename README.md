@@ -83,7 +83,8 @@ extracted from its layout. Each figure names the run that gave it.
 | Qmin | closed-loop gain -0.81 dB at 100 nA | agc_gain bench in the CI run of commit f24a6ce, gain_100na_db |
 | Q10 | 0.80 at Q=1 and 2.49 at maximum Q, against 0.92 and 5.6 for an OZGF | testmode bench on commit 55b6d4c |
 | Gain at Q=1, 200 nA peak | 11.4 dB under its 2 nA value, THD 3.1% | compression bench in the CI run of commit f24a6ce |
-| Detector pole | 32.2 Hz releasing (4.94 ms), 18.3 Hz attacking (8.69 ms) | detector bench on commit 912e39b |
+| Detector pole | 32.5 Hz releasing (4.90 ms), 17.6 Hz attacking (9.02 ms), for 10x steps from 1 nA at the splitter's input | detector bench on commit 75a002c |
+| Detector gain and floor | Ipd 1.083 times the rectified sum at 5 nA, floor 0.604 nA with no input | detector bench on commit 75a002c |
 | C_LPF | 14.5 pF MIM, I_LPF about 0.12 nA | ronzgf_agc_lpf |
 | Cascode lines | vcc three nfet VGS up on 4.5 nA, casb its middle tap, vpc three lvt pfet VSG down on 3 nA | ronzgf_bias |
 
@@ -133,6 +134,45 @@ is off, rather than from the small bias units.
 39.6, 45.9, 43.4 and 44.9 dB over the five fixed-seed samples at tt. The
 gain_50pa row is judged on the nominal run, so the sample at 39.6 dB is
 listed in signoff/pending.
+
+## Model
+
+model/ronzgf.sv is a real-number SystemVerilog model of the whole channel for
+chip-level work. It runs under Icarus Verilog on a fixed step of at most 1/64
+cycle, with the trapezoidal rule pre-warped so that each section resonates
+exactly at its w0. Four sections share one w0 and Q, three low-pass and the
+2P1Z with its zero at w0/10, and 1/Q and f0 move with IQ between the two
+test-mode fits. A tenth of the output, rectified with the splitter's floor,
+drives the detector's first-order law with its own attack and release, and
+the measured law from Ipd to IQ closes the loop, clamped at its ends. TEST,
+QMAX and TPSEL act as they do on the pins. model/ronzgf_run.sv drives it with
+a tone and prints the settled gain, and model/ronzgf_tb.sv is its
+self-checking testbench (`make model-check`, part of `make test`).
+
+The model takes its parameters only from block simulations that the command
+bench `model` (benches/model.py) runs at the same corner, and writes them to
+model_params.txt in its run folder:
+
+| Parameter | Block simulation |
+|---|---|
+| f0, Q and overall gain at Q=1 and at maximum Q | benches/testmode.sp, test-mode AC, fitted to an ideal four-section response |
+| law from Ipd to IQ/IQ(Q=1), and the IQ floor | benches/agc_law.sp, a staircase of Ipd into the E-cell, OTA and Q control, read on a replica of the damping sink |
+| detector gain and floor, attack and release | benches/detector.sp, the detector splitter, integrator and E-cell at DC and for 10x steps |
+
+The same bench then runs the model and the transistor channel (with the 2P1Z
+extracted) at 100 pA, 3 nA and 100 nA rms, at the maximum-Q test-mode centre
+frequency, and prints gain_error_db for the model_gain row. Each transistor
+level starts at full level from a detector voltage that the model's settled
+Ipd suggests, and the transistors' own drift test decides when it has
+settled, as in the distortion bench. The model is never adjusted to the
+closed-loop transistor gains.
+
+The channel has no synthesized logic. Its pins are static and are decoded by
+transistor gates inside ronzgf_qcontrol and ronzgf_testmux, so there is no
+OpenROAD flow and no logic fault. The two planted circuit faults are a third
+reference copy in ronzgf_bias, caught by cf_q1, and a third sink unit on the
+detector's capacitor, which moves the detector gain that the model takes and
+is caught by the detector_gain row.
 
 ## Layout
 
@@ -221,20 +261,18 @@ At 200 nA peak the compression bench reads +2.27 dB at 2 nA and -9.12 dB at
 off collapses to a few pA (doc/failures.md, entry 21), and the closed loop
 makes up for it with Q, which is why thd_200na stays open.
 
-## Tester procedure
+## Datasheet
 
-The closed loop hides the tuning, so the tester opens it. With TEST=1 and
-QMAX=0 the channel is a fixed OZGF at Q=1, and an AC sweep through TP
-(TPSEL=10) gives its centre frequency, which must lie between 2.2 and 3.8 kHz.
-With QMAX=1 the same sweep gives the maximum-Q peak, 56 dB within 3 dB. With
-TEST=0 and TPSEL=01 the detector current appears on TP, and its rise with a
-tone at IIN shows the AGC path alive.
+doc/datasheet.md is written for the engineer who puts ronzgf on a chip. It
+holds the pins and operating conditions, the electrical characteristics of a
+named sign-off run, the typical curves, the tester procedure and application
+notes on the bias, the output hold, supply decoupling and the MIM area.
 
 ## Commands
 
 `make sim` runs the main job, the closed-loop channel and AGC gain benches at
 the typical corner, and prints their figures. `make test` runs the
-measurement scripts' own tests, draws the 2P1Z biquad (`make layout`), runs
+measurement scripts' own tests and the model's testbench, draws the 2P1Z biquad (`make layout`), runs
 `signoff run` on every configuration in signoff/, prints the CPU time that
 signoff and its simulators took, and then prints signoff/pending.
 
@@ -249,6 +287,10 @@ doc/:
 | `make ranking` | the mismatch ranking by device group, about 20 test-mode runs |
 | `make crossings` | each block's shortest bench at four crossings of the specification's ranges (doc/crossings.md) |
 | `make mismatch-gain` | the closed-loop 50 pA gain over five fixed-seed mismatch samples at tt |
+| `make sweeps PARAMS=FILE` | the model's AGC curve, responses at three levels and 40 dB steps, into build/sweeps/ |
+| `make sweep-thd` | THD and gain on transistors at tt at five levels, into build/sweeps/thd.csv (about 13 CPU-minutes) |
+| `make plots` | the datasheet's PNGs from those sweeps and the psr and noise run folders (needs matplotlib) |
+| `make datasheet` | the datasheet's generated tables from a sign-off run's spec/values.csv |
 
 `signoff` is a tool the project needs: it runs every bench at every corner
 and with mismatch, holds each figure to its limit and prints a verdict. Only
@@ -261,13 +303,17 @@ that failed is on the pending list, which `make test` prints.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top cell `ronzgf` that wires them |
 | benches/ | one plain ngspice deck a bench; the channel decks share benches/harness.inc and the centre-frequency searches, and agc_step is a command bench that runs its two step pairs side by side |
+| model/ | the real-number SystemVerilog model, its run driver and its testbench |
 | layout/ | the Magic script of the 2P1Z biquad, its PNG renderer and the inner-node table |
 | measure/ | the Python measurements (peak gain, Q10, THD, settling) and their tests |
-| scripts/ | the mismatch ranking |
+| scripts/ | the mismatch ranking, the model's sweeps, and the datasheet's tables and plots |
 | signoff/ | the sign-off configurations (the channel and the drawn biquad), the copy of the locked limits, the pending list, and the crossing and mismatch configurations that run outside CI |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
-| doc/ | design review table, design failure notes, corner crossings and the layout picture |
+| tests/cases/ | test inputs written for the project, such as the model's typical and garbled parameter files |
+| doc/ | datasheet and its plots, design review table, design failure notes, corner crossings and the layout picture |
 
 The measurements need Python 3 with numpy, and their tests need pytest. Both
 come from PyPI, and `.ci/run` installs them in a throw-away virtual
-environment.
+environment. The model needs Icarus Verilog (iverilog and vvp), which
+`.ci/run` installs from the distribution's packages when it is missing. The
+plots need matplotlib, which only `make plots` uses, outside CI.

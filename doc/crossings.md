@@ -33,7 +33,10 @@ missed, but nothing gates CI.
 
 The power bench is the shortest closed-loop bench, at one transient. The
 detector bench has no row, so its time constants are listed for comparison
-with the typical corner (attack 8.69 ms, release 4.94 ms).
+with the typical corner (attack 8.69 ms, release 4.94 ms). That was the earlier
+detector deck, which stepped the rectified sum directly. The deck now drives
+the detector splitter and also prints the DC gain that the detector_gain row
+holds, and it has not been run at the crossings since.
 
 ## Results
 

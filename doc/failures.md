@@ -405,3 +405,40 @@ l=4 for matching, with the IQ floor raised once the coupling is gone, since
 the unloaded sections reach Q 8 to 18 at the present floor. THD, compression,
 ringdown, PSR, start-up and the AGC benches were not run on any of these
 copies, nor any mismatch beyond four seeds at tt.
+
+## Model
+
+**30. The linear model reads 4 to 8 dB above the transistors** (model_gain).
+Runs of `signoff sim signoff/ronzgf.toml model` at each corner on commit
+9b0fc61, with the model as first written: linear sections, one detector gain
+taken at 5 nA, and 1/Q and f0 linear in IQ between the two test-mode fits.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain_error_db | 7.79 | 8.09 | 4.04 |
+| model / transistors at 100 pA, dB | 41.22 / 39.92 | 40.85 / 39.20 | 40.17 / 40.60 |
+| model / transistors at 3 nA, dB | 21.90 / 18.68 | 21.41 / 17.93 | 21.39 / 21.31 |
+| model / transistors at 100 nA, dB | 4.86 / -2.93 | 4.34 / -3.76 | 3.97 / -0.07 |
+| Ipd, model / transistors at 100 nA, nA | 14.8 / 6.04 | 14.0 / 6.01 | 12.2 / 4.31 |
+
+AC runs of the channel with the detector capacitor held at each level's
+settled voltage (scratch decks, not committed) separate three causes. The
+transistor filter compresses, by 5 to 8 dB at 3 nA and about 17 dB at 100 nA
+against its own small-signal gain at the same operating point (entry 21), and
+the closed loop takes back only about half of it. The detector's DC gain
+falls from 1.26 at 1 nA to 0.90 at 100 nA, so one gain taken at 5 nA leaves
+the model's Ipd 15 to 20% low at the quiet levels. And at the same Ipd the
+model's small-signal gain is 0.9 to 2.3 dB under the transistors', because
+1/Q linear in IQ between the test modes gives about 5% less Q in between.
+
+In the bench itself, the law from Ipd to IQ first came from a DC sweep, where
+every point needed gmin stepping (19 s); a staircase transient gives the same
+law within 0.1% in 2.8 s. The detector's floor first read 0.18 nA too high,
+because the Norton source's 1 GOhm draws that much at the pin; an offset
+source now cancels it to about 1 pA. The transistor levels first used the
+distortion bench's search as it was, which cost 142 to 146 s a corner and
+needed three measured runs at 100 pA at ss_cold, because a secant between
+near starts amplified the noise of the drift reading. Probes now continue
+until the drift is under 0.3 V/s, the slope comes only from starts at least
+1 mV apart, and the first step assumes 7 ms, which brought the bench to 100
+to 120 s a corner with the same settling test.

@@ -12,6 +12,7 @@ SCALARS = ("f0_q1_hz", "q_q1", "f0_qmax_hz", "q_qmax", "gain", "iq_floor", "det_
            "attack_s", "release_s", "cf_qmax_hz")
 LAW_POINTS = 41
 STAIR_S = 1e-3
+TABLES = {"law": "Ipd", "det_law": "Isum"}
 
 
 def ozgf(frequency, f0, quality):
@@ -185,6 +186,32 @@ def cap_voltage(ipd, table):
     return float(np.interp(math.log(ipd), np.log(currents), voltages))
 
 
+def detector_law(pin, ipd, floor):
+    """(Isum, Ipd) at DC, with Isum = sqrt(pin^2 + floor^2) as the model forms it, Isum rising.
+
+    The splitter's own sum sits above that form near the floor, so the law is
+    tabulated against the model's Isum rather than the measured sum. Points with
+    no positive pin current, and any that fail to rise in both, are dropped.
+    """
+    pin, ipd = np.asarray(pin, float), np.asarray(ipd, float)
+    if pin.shape != ipd.shape or pin.ndim != 1:
+        raise MeasureError("the detector table needs one Ipd for each pin current")
+    if not (np.all(np.isfinite(pin)) and np.all(np.isfinite(ipd))):
+        raise MeasureError("the detector table holds nan or inf")
+    if not (math.isfinite(floor) and floor > 0):
+        raise MeasureError(f"the detector floor must be a positive number, not {floor!r}")
+    keep = pin > 0
+    isum = np.sqrt(pin[keep] ** 2 + floor ** 2)
+    order = np.argsort(isum)
+    found = []
+    for total, current in zip(isum[order], ipd[keep][order]):
+        if current > 0 and (not found or (total > found[-1][0] and current > found[-1][1])):
+            found.append((float(total), float(current)))
+    if len(found) < 8:
+        raise MeasureError(f"the detector table gives {len(found)} rising points, at least 8 are needed")
+    return found
+
+
 def build(testmode, law, detector, corner):
     """Every parameter from the three run folders: testmode, agc_law and detector."""
     q1 = read_table("testmode_q1.txt", testmode)
@@ -202,23 +229,26 @@ def build(testmode, law, detector, corner):
         raise MeasureError(f"IQ at maximum Q ({iq_qmax:.4g} A) is not between 0 and IQ at Q=1 ({iq_q1:.4g} A)")
 
     found = read_values("detector.txt", detector)
+    floor = value(found, "det_floor_na", "detector.txt") * 1e-9
+    table = read_table("detector_dc.txt", detector)
     params = {
         "corner": corner,
         "f0_q1_hz": f0_q1, "q_q1": q_q1, "f0_qmax_hz": f0_qmax, "q_qmax": q_qmax, "gain": gain,
         "iq_floor": iq_qmax / iq_q1,
         "det_gain": value(found, "det_gain", "detector.txt"),
-        "det_floor_a": value(found, "det_floor_na", "detector.txt") * 1e-9,
+        "det_floor_a": floor,
         "attack_s": value(found, "attack_ms", "detector.txt") * 1e-3,
         "release_s": value(found, "release_ms", "detector.txt") * 1e-3,
         "cf_qmax_hz": cf_qmax,
         "law": [(ipd, current / iq_q1) for ipd, current in points],
+        "det_law": detector_law(table["pin_a"], table["ipd_a"], floor),
     }
     check(params)
     return params
 
 
 def check(params):
-    missing = [name for name in ("corner", *SCALARS, "law") if name not in params]
+    missing = [name for name in ("corner", *SCALARS, *TABLES) if name not in params]
     if missing:
         raise MeasureError(f"the parameters lack {', '.join(missing)}")
     if not str(params["corner"]).strip() or len(str(params["corner"]).split()) != 1:
@@ -229,14 +259,15 @@ def check(params):
             raise MeasureError(f"{name} must be a positive finite number, not {number!r}")
     if not params["iq_floor"] < 1:
         raise MeasureError(f"iq_floor must lie below 1, not {params['iq_floor']:.4g}")
-    law = params["law"]
-    if len(law) < 8:
-        raise MeasureError(f"the law has {len(law)} points, at least 8 are needed")
-    for ipd, ratio in law:
-        if not (math.isfinite(ipd) and math.isfinite(ratio) and ipd > 0 and ratio > 0):
-            raise MeasureError(f"the law point {ipd!r} {ratio!r} is not two positive numbers")
-    if any(later[0] <= earlier[0] for earlier, later in zip(law, law[1:])):
-        raise MeasureError("the law's Ipd does not rise from point to point")
+    for name, abscissa in TABLES.items():
+        points = params[name]
+        if len(points) < 8:
+            raise MeasureError(f"the {name} has {len(points)} points, at least 8 are needed")
+        for first, second in points:
+            if not (math.isfinite(first) and math.isfinite(second) and first > 0 and second > 0):
+                raise MeasureError(f"the {name} point {first!r} {second!r} is not two positive numbers")
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise MeasureError(f"the {name}'s {abscissa} does not rise from point to point")
 
 
 def write(path, params, source="benches/model.py"):
@@ -244,7 +275,8 @@ def write(path, params, source="benches/model.py"):
     lines = [f"# ronzgf model parameters at {params['corner']}, written by {source} from block simulations",
              f"corner {params['corner']}"]
     lines += [f"{name} {params[name]:.9g}" for name in SCALARS]
-    lines += [f"law {ipd:.9g} {ratio:.9g}" for ipd, ratio in params["law"]]
+    for name in TABLES:
+        lines += [f"{name} {first:.9g} {second:.9g}" for first, second in params[name]]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -252,14 +284,14 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    params, law = {}, []
+    params, tables = {}, {name: [] for name in TABLES}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
         try:
-            if words[0] == "law" and len(words) == 3:
-                law.append((float(words[1]), float(words[2])))
+            if words[0] in TABLES and len(words) == 3:
+                tables[words[0]].append((float(words[1]), float(words[2])))
                 continue
             if words[0] == "corner" and len(words) == 2:
                 params["corner"] = words[1]
@@ -272,6 +304,6 @@ def read(path):
         except ValueError:
             pass
         raise MeasureError(f"{path} line {number} is not a parameter line: {line.strip()[:80]}")
-    params["law"] = law
+    params |= tables
     check(params)
     return params

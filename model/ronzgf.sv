@@ -2,7 +2,8 @@
 
 // Real-number model of the ronzgf channel. Four biquad sections share one w0
 // and Q, three low-pass and one two-pole, one-zero, and a tenth of the output
-// feeds a detector whose current Ipd sets Q through the closed-loop law.
+// feeds a detector whose current Ipd follows the detector's measured DC law
+// and sets Q through the closed-loop law.
 // load() reads the parameters fitted to the transistors at one corner, and
 // start() sets the model stepping on its own fixed time step.
 module ronzgf_model (
@@ -25,6 +26,8 @@ module ronzgf_model (
   real det_gain, det_floor_a, attack_s, release_s, cf_qmax_hz;
   real law_ipd[0:LAW_MAX-1], law_log_ipd[0:LAW_MAX-1], law_ratio[0:LAW_MAX-1];
   int  law_points;
+  real det_isum[0:LAW_MAX-1], det_log_isum[0:LAW_MAX-1], det_log_ipd[0:LAW_MAX-1];
+  int  det_points;
   real max_step_s;
 
   // state
@@ -108,6 +111,25 @@ module ronzgf_model (
     return law_ratio[low] + (law_ratio[high] - law_ratio[low]) * position;
   endfunction
 
+  // detector DC law from Isum to Ipd, linear in log-log, with Ipd/Isum held
+  // at its end value beyond either end
+  function automatic real det_law_at(real isum);
+    real position;
+    int low, high, middle;
+    if (isum <= det_isum[0]) return isum * $exp(det_log_ipd[0] - det_log_isum[0]);
+    if (isum >= det_isum[det_points-1])
+      return isum * $exp(det_log_ipd[det_points-1] - det_log_isum[det_points-1]);
+    low = 0;
+    high = det_points - 1;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (det_isum[middle] <= isum) low = middle;
+      else high = middle;
+    end
+    position = ($ln(isum) - det_log_isum[low]) / (det_log_isum[high] - det_log_isum[low]);
+    return $exp(det_log_ipd[low] + (det_log_ipd[high] - det_log_ipd[low]) * position);
+  endfunction
+
   function automatic real ratio_now();
     if (test === 1'b1) return qmax === 1'b1 ? iq_floor : 1.0;
     return law_at(ipd);
@@ -128,6 +150,7 @@ module ronzgf_model (
     loaded = 0;
     running = 0;
     law_points = 0;
+    det_points = 0;
     have_corner = 0;
     foreach (found[i]) found[i] = 0;
 
@@ -173,6 +196,28 @@ module ronzgf_model (
         continue;
       end
 
+      if (words[0] == "det_law") begin
+        if (words.size() != 3 || !is_number(words[1]) || !is_number(words[2])) begin
+          error = $sformatf("%s: det_law takes two numbers, ISUM_A and IPD_A", where);
+          continue;
+        end
+        first = words[1].atoreal();
+        second = words[2].atoreal();
+        if (det_points == LAW_MAX)
+          error = $sformatf("%s: more than %0d det_law points", where, LAW_MAX);
+        else if (first <= 0.0 || second <= 0.0)
+          error = $sformatf("%s: det_law values must be positive", where);
+        else if (det_points > 0 && first <= det_isum[det_points-1])
+          error = $sformatf("%s: det_law Isum not ascending", where);
+        else begin
+          det_isum[det_points] = first;
+          det_log_isum[det_points] = $ln(first);
+          det_log_ipd[det_points] = $ln(second);
+          det_points++;
+        end
+        continue;
+      end
+
       index = -1;
       foreach (names[i]) if (words[0] == names[i]) index = i;
       if (index < 0)
@@ -194,6 +239,8 @@ module ronzgf_model (
     foreach (names[i]) if (error == "" && !found[i]) error = $sformatf("%s: %s missing", path, names[i]);
     if (error == "" && law_points < 8)
       error = $sformatf("%s: law has %0d points, at least 8 needed", path, law_points);
+    if (error == "" && det_points < 8)
+      error = $sformatf("%s: det_law has %0d points, at least 8 needed", path, det_points);
     if (error != "") return;
 
     f0_q1_hz = values[0];
@@ -263,7 +310,7 @@ module ronzgf_model (
       v[k] = 0.0;
     end
     u_last = iin;
-    ipd = det_gain * det_floor_a;
+    ipd = det_law_at(det_floor_a);
     ratio = ratio_now();
     q = 1.0 / inverse_q_at(ratio);
     f0_hz = f0_at(ratio);
@@ -303,7 +350,7 @@ module ronzgf_model (
 
     // detector
     det = channel / 10.0;
-    target = det_gain * $sqrt(det * det + det_floor_a * det_floor_a);
+    target = det_law_at($sqrt(det * det + det_floor_a * det_floor_a));
     ipd = ipd + (target - ipd) * (target > ipd ? attack_factor : release_factor);
 
     // test mux

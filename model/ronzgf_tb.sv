@@ -42,6 +42,8 @@ module ronzgf_tb;
   real det_gain, det_floor_a, attack_s, release_s, cf_qmax_hz;
   real law_ipd[0:255], law_ratio[0:255];
   int  law_points = 0;
+  real det_isum[0:255], det_ipd[0:255];
+  int  det_points = 0;
 
   task automatic read_params(input string path);
     string line, name;
@@ -71,6 +73,11 @@ module ronzgf_tb;
         law_ratio[law_points] = second;
         law_points++;
       end
+      else if (name == "det_law") begin
+        det_isum[det_points] = first;
+        det_ipd[det_points] = second;
+        det_points++;
+      end
     end
     $fclose(file);
   endtask
@@ -85,6 +92,18 @@ module ronzgf_tb;
         return law_ratio[i-1] + position * (law_ratio[i] - law_ratio[i-1]);
       end
     return law_ratio[law_points-1];
+  endfunction
+
+  // Ipd/Isum interpolated in log Isum is the same as log-log on Ipd
+  function automatic real detector_dc(real isum);
+    real position;
+    if (isum <= det_isum[0]) return isum * det_ipd[0] / det_isum[0];
+    for (int i = 1; i < det_points; i++)
+      if (isum <= det_isum[i]) begin
+        position = $ln(isum / det_isum[i-1]) / $ln(det_isum[i] / det_isum[i-1]);
+        return det_ipd[i-1] * $pow(det_ipd[i] / det_ipd[i-1], position);
+      end
+    return isum * det_ipd[det_points-1] / det_isum[det_points-1];
   endfunction
 
   function automatic real q_of(real r);
@@ -128,14 +147,14 @@ module ronzgf_tb;
   // weighted by 1/attack_s or 1/release_s, is zero.
   function automatic real detector_ipd(real output_peak);
     real low, high, ipd, drift, target, phase;
-    low = det_gain * det_floor_a;
-    high = det_gain * $sqrt((output_peak / 10.0)**2 + det_floor_a**2);
+    low = detector_dc(det_floor_a);
+    high = detector_dc($sqrt((output_peak / 10.0)**2 + det_floor_a**2));
     repeat (40) begin
       ipd = 0.5 * (low + high);
       drift = 0.0;
       for (int i = 0; i < 64; i++) begin
         phase = 0.5 * PI * (i + 0.5) / 64;
-        target = det_gain * $sqrt((output_peak / 10.0 * $sin(phase))**2 + det_floor_a**2);
+        target = detector_dc($sqrt((output_peak / 10.0 * $sin(phase))**2 + det_floor_a**2));
         drift += (target - ipd) / (target > ipd ? attack_s : release_s);
       end
       if (drift > 0.0) low = ipd;
@@ -147,7 +166,7 @@ module ronzgf_tb;
   // closed-loop fixed point at the tone, found on log Ipd
   function automatic real loop_ipd(real freq, real level);
     real low, high, peak, ipd;
-    low = $ln(det_gain * det_floor_a);
+    low = $ln(detector_dc(det_floor_a));
     high = $ln(1e-3);
     repeat (40) begin
       ipd = $exp(0.5 * (low + high));
@@ -324,8 +343,22 @@ module ronzgf_tb;
           && dut.q_qmax == q_qmax && dut.gain == gain && dut.iq_floor == iq_floor
           && dut.det_gain == det_gain && dut.det_floor_a == det_floor_a && dut.attack_s == attack_s
           && dut.release_s == release_s && dut.cf_qmax_hz == cf_qmax_hz
-          && dut.law_points == law_points && dut.law_ratio[law_points-1] == law_ratio[law_points-1],
-          $sformatf("parameters loaded as written, %0d law points", law_points));
+          && dut.law_points == law_points && dut.law_ratio[law_points-1] == law_ratio[law_points-1]
+          && dut.det_points == det_points && dut.det_isum[det_points-1] == det_isum[det_points-1],
+          $sformatf("parameters loaded as written, %0d law and %0d det_law points", law_points, det_points));
+
+    // detector law inside, between and beyond its points
+    begin
+      real probes[5];
+      real worst_law;
+      worst_law = 0.0;
+      probes = '{0.5 * det_isum[0], det_isum[0], $sqrt(det_isum[1] * det_isum[2]),
+                 det_isum[det_points-1], 3.0 * det_isum[det_points-1]};
+      foreach (probes[i])
+        if (difference(dut.det_law_at(probes[i]), detector_dc(probes[i])) > worst_law * detector_dc(probes[i]))
+          worst_law = difference(dut.det_law_at(probes[i]), detector_dc(probes[i])) / detector_dc(probes[i]);
+      check(worst_law < 1e-9, $sformatf("detector law within %.2e of the reference at five points", worst_law));
+    end
 
     // test mode at Q=1: tones 3% apart around the analytic centre frequency
     cf = analytic_cf(1.0);
@@ -339,8 +372,8 @@ module ronzgf_tb;
         worst = difference(tone_db[k], magnitude_db(tone_hz[k], 1.0));
       if (tone_db[k] > tone_db[best]) best = k;
     end
-    check(difference(start_ipd, det_gain * det_floor_a) < 1e-9 * start_ipd,
-          $sformatf("Ipd starts at %.4e A, det_gain times det_floor_a", start_ipd));
+    check(difference(start_ipd, detector_dc(det_floor_a)) < 1e-9 * start_ipd,
+          $sformatf("Ipd starts at %.4e A, the detector law at det_floor_a", start_ipd));
     check(difference(result_q, q_q1) < 1e-9 * q_q1 && difference(result_f0, f0_q1_hz) < 1e-9 * f0_q1_hz,
           $sformatf("TEST=1 QMAX=0 gives q %.4f and f0 %.1f Hz", result_q, result_f0));
     check(worst < 0.05, $sformatf("Q=1 tones within %.4f dB of |H|, limit 0.05 dB", worst));

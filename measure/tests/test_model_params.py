@@ -120,6 +120,7 @@ def typical():
         "gain": 1.33593, "iq_floor": 0.14877, "det_gain": 1.083, "det_floor_a": 6.0418e-10, "attack_s": 9.0188e-3,
         "release_s": 4.8986e-3, "cf_qmax_hz": 3341.69,
         "law": [(1e-10 * 10 ** (step / 10), 0.15 + 0.03 * step) for step in range(41)],
+        "det_law": [(6e-10 * 10 ** (step / 5), 6.2e-10 * 10 ** (step / 5.3)) for step in range(16)],
     }
 
 
@@ -128,7 +129,8 @@ def test_file_round_trip(tmp_path):
     back = read(tmp_path / "params.txt")
     assert back.pop("corner") == "tt"
     expected = typical()
-    assert np.array(back.pop("law")) == pytest.approx(np.array(expected["law"]), rel=1e-8)
+    for name in ("law", "det_law"):
+        assert np.array(back.pop(name)) == pytest.approx(np.array(expected[name]), rel=1e-8)
     for name, number in back.items():
         assert number == pytest.approx(expected[name], rel=1e-8), name
     assert (tmp_path / "params.txt").read_text().startswith("# ronzgf model parameters at tt")
@@ -152,6 +154,10 @@ def test_refuses_the_garbled_test_input():
     (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("law"))
      + "\nlaw 1e-9 0.2\nlaw 2e-9 0.3", "at least 8"),
     (lambda text: text.replace("law 1e-10 ", "law 1e-6 "), "does not rise"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("det_law")), "det_law has 0"),
+    (lambda text: text.replace("det_law 6e-10 ", "det_law 6e-8 "), "det_law's Isum does not rise"),
+    (lambda text: text.replace("det_law 6e-10 6.2e-10", "det_law 6e-10 -6.2e-10"), "not two positive"),
+    (lambda text: text + "det_law 1e-6\n", "not a parameter line"),
     (lambda text: text + "iq_floor 0.2\n", "repeats iq_floor"),
     (lambda text: text.replace("iq_floor 0.14877", "iq_floor 1.2"), "below 1"),
     (lambda text: text.replace("attack_s 0.0090188", "attack_s nan"), "attack_s"),
@@ -198,6 +204,8 @@ def test_build_from_block_runs(tmp_path):
     assert params["law"][20] == pytest.approx((1e-8, 1.2 / 1.47), rel=1e-3)
     assert params["det_floor_a"] == pytest.approx(0.604e-9)
     assert (params["attack_s"], params["release_s"]) == pytest.approx((9.02e-3, 4.9e-3))
+    pin = 0.6e-9 * 10 ** (10 / 5)
+    assert params["det_law"][10] == pytest.approx((np.hypot(pin, 0.604e-9), pin), rel=1e-9)
 
     table = model_params.cap_table(tmp_path / "detector")
     assert model_params.cap_voltage(6e-9, table) == pytest.approx(0.16 + 0.033 * np.log(10), abs=1e-6)
@@ -224,3 +232,42 @@ def test_capacitor_table_must_rise(tmp_path):
                header="v-sweep pin_a isum_a ipd_a cap_v", comments="", fmt="%.12e")
     with pytest.raises(MeasureError, match="does not rise"):
         model_params.cap_table(tmp_path / "detector")
+
+
+def test_detector_law_against_the_model_sum():
+    pin = 1e-9 * 10 ** (np.arange(-1, 16) / 5)
+    ipd = 1.26 * pin * (pin / 1e-9) ** -0.07
+    law = model_params.detector_law(pin, ipd, 0.6e-9)
+    assert len(law) == 17
+    assert law[1] == pytest.approx((np.hypot(1e-9, 0.6e-9), 1.26e-9), rel=1e-9)
+    assert law[-1][1] / law[-1][0] == pytest.approx(1.26 * 1000 ** -0.07, rel=1e-3)
+
+    # any order, and a doubled floor moves the low end
+    order = np.random.default_rng(5).permutation(len(pin))
+    assert np.array(model_params.detector_law(pin[order], ipd[order], 0.6e-9)) == pytest.approx(np.array(law), rel=1e-12)
+    assert model_params.detector_law(pin, ipd, 1.2e-9)[0][0] > 1.5 * law[0][0]
+
+
+def test_detector_law_drops_points_that_fall():
+    pin = np.concatenate([[-1.8e-10, -6e-11, 0.0], 1e-9 * 10 ** (np.arange(10) / 5)])
+    ipd = np.concatenate([[6.2e-10, 6.1e-10, 6.3e-10], 1e-9 * 10 ** (np.arange(10) / 5)])
+    ipd[7] = ipd[6]
+    law = model_params.detector_law(pin, ipd, 0.6e-9)
+    assert len(law) == 9
+    assert all(later[0] > earlier[0] and later[1] > earlier[1] for earlier, later in zip(law, law[1:]))
+
+
+@pytest.mark.parametrize("bad", ["short", "nan", "shape", "floor"])
+def test_detector_law_refuses_garbled_input(bad):
+    pin = 1e-9 * 10 ** (np.arange(12) / 5)
+    ipd, floor = pin.copy(), 0.6e-9
+    if bad == "short":
+        pin, ipd = pin[:7], ipd[:7]
+    elif bad == "nan":
+        ipd[4] = np.nan
+    elif bad == "shape":
+        ipd = ipd[:-1]
+    else:
+        floor = float("nan")
+    with pytest.raises(MeasureError):
+        model_params.detector_law(pin, ipd, floor)

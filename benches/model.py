@@ -87,7 +87,14 @@ def figures(folder, corner, header, netlist):
     runs = {name: start(folder / name, deck(header, netlist, bench)) for name, bench in BLOCKS.items()}
     finish(runs, WRITES)
 
-    params = model_params.build(folder / "testmode", folder / "agc_law", folder / "detector", corner)
+    # Compression at Q=1 needs the Q=1 centre from the test-mode run, so it runs alone after the blocks.
+    frequency = model_params.centre_q1(folder / "testmode")[0]
+    runs = {"compression": start(folder / "compression",
+                                 deck(header, netlist, "model_compression.sp", f".param fc={frequency:.9g}"))}
+    finish(runs, {"compression": ["model_compression.txt"]})
+
+    params = model_params.build(folder / "testmode", folder / "agc_law", folder / "detector", folder / "compression",
+                                corner)
     path = folder / "model_params.txt"
     model_params.write(path, params)
     frequency = params["cf_qmax_hz"]
@@ -122,6 +129,7 @@ def figures(folder, corner, header, netlist):
         "det_gain": params["det_gain"], "det_floor_na": params["det_floor_a"] * 1e9,
         "attack_ms": params["attack_s"] * 1e3, "release_ms": params["release_s"] * 1e3,
         "cf_qmax_khz": frequency / 1e3,
+        "compression_top_db": 20 * math.log10(params["compression"][-1][1]),
     }
     return {"gain_error_db": abs(worst)} | found | readable
 

@@ -5,14 +5,18 @@ from pathlib import Path
 
 import numpy as np
 
-from response import peak
+from response import at, peak
+from tone import amplitude, cycle_gains
 from waves import MeasureError, read_table, read_values, value
 
 SCALARS = ("f0_q1_hz", "q_q1", "f0_qmax_hz", "q_qmax", "gain", "iq_floor", "det_gain", "det_floor_a",
            "attack_s", "release_s", "cf_qmax_hz")
 LAW_POINTS = 41
 STAIR_S = 1e-3
-TABLES = {"law": "Ipd", "det_law": "Isum"}
+TABLES = {"law": ("Ipd", 8), "det_law": ("Isum", 8), "compression": ("amplitude", 3)}
+STAIRS = 6
+STAIR_CYCLES = 4
+READ_CYCLES = 2
 
 
 def ozgf(frequency, f0, quality):
@@ -212,14 +216,53 @@ def detector_law(pin, ipd, floor):
     return found
 
 
-def build(testmode, law, detector, corner):
-    """Every parameter from the three run folders: testmode, agc_law and detector."""
+def centre_q1(testmode):
+    """(frequency, small-signal gain) at the peak of the test-mode response at Q=1."""
+    q1 = read_table("testmode_q1.txt", testmode)
+    top_db, frequency = peak(q1.scale, q1["i(vout)"] / q1["i(vin)"])
+    return frequency, 10 ** (top_db / 20)
+
+
+def compression_points(time, source, output, frequency, small_signal, stairs=STAIRS):
+    """(linear output amplitude, large over small-signal gain) of each level of the staircase.
+
+    Level k is 1 nA * 10^(k/2) peak for STAIR_CYCLES cycles, read over its last
+    READ_CYCLES. The linear amplitude is the input times the small-signal gain.
+    """
+    time, source, output = (np.asarray(column, float) for column in (time, source, output))
+    if not (math.isfinite(small_signal) and small_signal > 0):
+        raise MeasureError(f"the small-signal gain must be a positive number, not {small_signal!r}")
+    found = []
+    for stair in range(stairs):
+        start = ((stair + 1) * STAIR_CYCLES - READ_CYCLES) / frequency
+        given = amplitude(time, source, frequency, start, READ_CYCLES)
+        wanted = 1e-9 * 10 ** (stair / 2)
+        if abs(20 * math.log10(max(given, 1e-30) / wanted)) > 0.5:
+            raise MeasureError(f"level {stair} of the compression run has {given:.4g} A peak in, not {wanted:.4g} A")
+        gains = cycle_gains(time, source, output, frequency, start, READ_CYCLES)
+        if gains.max() - gains.min() > 0.1:
+            raise MeasureError(f"the gain at level {stair} of the compression run moves "
+                               f"{gains.max() - gains.min():.3f} dB between its read cycles")
+        factor = amplitude(time, output, frequency, start, READ_CYCLES) / given / small_signal
+        found.append((given * small_signal, factor))
+    if any(later[0] <= earlier[0] for earlier, later in zip(found, found[1:])):
+        raise MeasureError("the compression run's levels do not rise")
+    return found
+
+
+def build(testmode, law, detector, compression, corner):
+    """Every parameter from the four run folders: testmode, agc_law, detector and compression."""
     q1 = read_table("testmode_q1.txt", testmode)
     top = read_table("testmode_qmax.txt", testmode)
     f0_q1, q_q1, gain = fit_q1(q1.scale, q1["i(vout)"] / q1["i(vin)"])
     response = top["i(vout)"] / top["i(vin)"]
     f0_qmax, q_qmax = solve_qmax(top.scale, response, gain)
     cf_qmax = peak(top.scale, response)[1]
+
+    frequency, _ = centre_q1(testmode)
+    small_signal = at(q1.scale, q1["i(vout)"] / q1["i(vin)"], frequency)
+    tones = read_table("model_compression.txt", compression)
+    stairs = compression_points(tones.scale, tones["i(vin)"], tones["i(vout)"], frequency, small_signal)
 
     staircase = read_table("agc_law.txt", law)
     time, iq = staircase.scale, staircase["iq_a"]
@@ -242,6 +285,7 @@ def build(testmode, law, detector, corner):
         "cf_qmax_hz": cf_qmax,
         "law": [(ipd, current / iq_q1) for ipd, current in points],
         "det_law": detector_law(table["pin_a"], table["ipd_a"], floor),
+        "compression": stairs,
     }
     check(params)
     return params
@@ -259,10 +303,10 @@ def check(params):
             raise MeasureError(f"{name} must be a positive finite number, not {number!r}")
     if not params["iq_floor"] < 1:
         raise MeasureError(f"iq_floor must lie below 1, not {params['iq_floor']:.4g}")
-    for name, abscissa in TABLES.items():
+    for name, (abscissa, least) in TABLES.items():
         points = params[name]
-        if len(points) < 8:
-            raise MeasureError(f"the {name} has {len(points)} points, at least 8 are needed")
+        if len(points) < least:
+            raise MeasureError(f"the {name} has {len(points)} points, at least {least} are needed")
         for first, second in points:
             if not (math.isfinite(first) and math.isfinite(second) and first > 0 and second > 0):
                 raise MeasureError(f"the {name} point {first!r} {second!r} is not two positive numbers")

@@ -1,7 +1,9 @@
 `timescale 1s / 1fs
 
 // Real-number model of the ronzgf channel. Four biquad sections share one w0
-// and Q, three low-pass and one two-pole, one-zero, and a tenth of the output
+// and Q, three low-pass and one two-pole, one-zero, and the output is their
+// linear response times the compression measured at Q=1 for its amplitude.
+// A tenth of the output
 // feeds a detector whose current Ipd follows the detector's measured DC law
 // and sets Q through the closed-loop law.
 // load() reads the parameters fitted to the transistors at one corner, and
@@ -28,12 +30,15 @@ module ronzgf_model (
   int  law_points;
   real det_isum[0:LAW_MAX-1], det_log_isum[0:LAW_MAX-1], det_log_ipd[0:LAW_MAX-1];
   int  det_points;
+  real comp_amplitude[0:LAW_MAX-1], comp_log_amplitude[0:LAW_MAX-1], comp_log_factor[0:LAW_MAX-1];
+  int  comp_points;
   real max_step_s;
 
   // state
   real y[0:3], v[0:3];
   real u_last, ipd, ratio, q, f0_hz;
-  real step_s, attack_factor, release_factor;
+  real power_fast, power_slow, envelope;
+  real step_s, attack_factor, release_factor, smooth_factor;
   bit  loaded, running;
   event stepped;
 
@@ -130,6 +135,24 @@ module ronzgf_model (
     return $exp(det_log_ipd[low] + (det_log_ipd[high] - det_log_ipd[low]) * position);
   endfunction
 
+  // compression against the linear output amplitude, 1 below the first point,
+  // the last factor above the last, linear in log-log between
+  function automatic real factor_at(real amplitude);
+    real position;
+    int low, high, middle;
+    if (amplitude <= comp_amplitude[0]) return 1.0;
+    if (amplitude >= comp_amplitude[comp_points-1]) return $exp(comp_log_factor[comp_points-1]);
+    low = 0;
+    high = comp_points - 1;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (comp_amplitude[middle] <= amplitude) low = middle;
+      else high = middle;
+    end
+    position = ($ln(amplitude) - comp_log_amplitude[low]) / (comp_log_amplitude[high] - comp_log_amplitude[low]);
+    return $exp(comp_log_factor[low] + (comp_log_factor[high] - comp_log_factor[low]) * position);
+  endfunction
+
   function automatic real ratio_now();
     if (test === 1'b1) return qmax === 1'b1 ? iq_floor : 1.0;
     return law_at(ipd);
@@ -151,6 +174,7 @@ module ronzgf_model (
     running = 0;
     law_points = 0;
     det_points = 0;
+    comp_points = 0;
     have_corner = 0;
     foreach (found[i]) found[i] = 0;
 
@@ -218,6 +242,28 @@ module ronzgf_model (
         continue;
       end
 
+      if (words[0] == "compression") begin
+        if (words.size() != 3 || !is_number(words[1]) || !is_number(words[2])) begin
+          error = $sformatf("%s: compression takes two numbers, AMPLITUDE_A and FACTOR", where);
+          continue;
+        end
+        first = words[1].atoreal();
+        second = words[2].atoreal();
+        if (comp_points == LAW_MAX)
+          error = $sformatf("%s: more than %0d compression points", where, LAW_MAX);
+        else if (first <= 0.0 || second <= 0.0)
+          error = $sformatf("%s: compression values must be positive", where);
+        else if (comp_points > 0 && first <= comp_amplitude[comp_points-1])
+          error = $sformatf("%s: compression amplitude not ascending", where);
+        else begin
+          comp_amplitude[comp_points] = first;
+          comp_log_amplitude[comp_points] = $ln(first);
+          comp_log_factor[comp_points] = $ln(second);
+          comp_points++;
+        end
+        continue;
+      end
+
       index = -1;
       foreach (names[i]) if (words[0] == names[i]) index = i;
       if (index < 0)
@@ -241,6 +287,8 @@ module ronzgf_model (
       error = $sformatf("%s: law has %0d points, at least 8 needed", path, law_points);
     if (error == "" && det_points < 8)
       error = $sformatf("%s: det_law has %0d points, at least 8 needed", path, det_points);
+    if (error == "" && comp_points < 3)
+      error = $sformatf("%s: compression has %0d points, at least 3 needed", path, comp_points);
     if (error != "") return;
 
     f0_q1_hz = values[0];
@@ -305,11 +353,15 @@ module ronzgf_model (
     step_s = step;
     attack_factor = 1.0 - $exp(-step_s / attack_s);
     release_factor = 1.0 - $exp(-step_s / release_s);
+    smooth_factor = 1.0 - $exp(-step_s * cf_qmax_hz);
     foreach (y[k]) begin
       y[k] = 0.0;
       v[k] = 0.0;
     end
     u_last = iin;
+    power_fast = 0.0;
+    power_slow = 0.0;
+    envelope = 0.0;
     ipd = det_law_at(det_floor_a);
     ratio = ratio_now();
     q = 1.0 / inverse_q_at(ratio);
@@ -324,7 +376,7 @@ module ronzgf_model (
   endtask
 
   task automatic advance();
-    real a, inverse_q, determinant, u_next, u_old, right_y, right_v, channel, det, target;
+    real a, inverse_q, determinant, u_next, u_old, right_y, right_v, linear, channel, det, target;
 
     // damping and tuning from IQ
     ratio = ratio_now();
@@ -346,7 +398,16 @@ module ronzgf_model (
       v[k] = (right_v - a * right_y) / determinant;
       u_next = y[k];
     end
-    channel = gain * (v[3] + y[3] / 10.0);
+    linear = gain * (v[3] + y[3] / 10.0);
+
+    // Envelope as the peak of a sine with the same mean square, averaged by
+    // two first-order stages of one cycle each at the maximum-Q centre. The
+    // ripple at twice the tone is then about 0.3%, which moves the gain by
+    // under 0.02 dB.
+    power_fast = power_fast + (linear * linear - power_fast) * smooth_factor;
+    power_slow = power_slow + (power_fast - power_slow) * smooth_factor;
+    envelope = $sqrt(2.0 * power_slow);
+    channel = factor_at(envelope) * linear;
 
     // detector
     det = channel / 10.0;

@@ -44,6 +44,8 @@ module ronzgf_tb;
   int  law_points = 0;
   real det_isum[0:255], det_ipd[0:255];
   int  det_points = 0;
+  real comp_amplitude[0:255], comp_factor[0:255];
+  int  comp_points = 0;
 
   task automatic read_params(input string path);
     string line, name;
@@ -72,6 +74,11 @@ module ronzgf_tb;
         law_ipd[law_points] = first;
         law_ratio[law_points] = second;
         law_points++;
+      end
+      else if (name == "compression") begin
+        comp_amplitude[comp_points] = first;
+        comp_factor[comp_points] = second;
+        comp_points++;
       end
       else if (name == "det_law") begin
         det_isum[det_points] = first;
@@ -104,6 +111,22 @@ module ronzgf_tb;
         return det_ipd[i-1] * $pow(det_ipd[i] / det_ipd[i-1], position);
       end
     return isum * det_ipd[det_points-1] / det_isum[det_points-1];
+  endfunction
+
+  function automatic real compression_of(real amplitude);
+    real position;
+    if (amplitude <= comp_amplitude[0]) return 1.0;
+    for (int i = 1; i < comp_points; i++)
+      if (amplitude <= comp_amplitude[i]) begin
+        position = $ln(amplitude / comp_amplitude[i-1]) / $ln(comp_amplitude[i] / comp_amplitude[i-1]);
+        return comp_factor[i-1] * $pow(comp_factor[i] / comp_factor[i-1], position);
+      end
+    return comp_factor[comp_points-1];
+  endfunction
+
+  // settled gain of a tone, the linear response times the compression at its peak
+  function automatic real settled_db(real freq, real r, real level);
+    return magnitude_db(freq, r) + 20.0 * $log10(compression_of($sqrt(2.0) * level * magnitude(freq, r)));
   endfunction
 
   function automatic real q_of(real r);
@@ -171,6 +194,7 @@ module ronzgf_tb;
     repeat (40) begin
       ipd = $exp(0.5 * (low + high));
       peak = $sqrt(2.0) * level * magnitude(freq, ratio_of(ipd));
+      peak = peak * compression_of(peak);
       if (detector_ipd(peak) > ipd) low = $ln(ipd);
       else high = $ln(ipd);
     end
@@ -344,8 +368,10 @@ module ronzgf_tb;
           && dut.det_gain == det_gain && dut.det_floor_a == det_floor_a && dut.attack_s == attack_s
           && dut.release_s == release_s && dut.cf_qmax_hz == cf_qmax_hz
           && dut.law_points == law_points && dut.law_ratio[law_points-1] == law_ratio[law_points-1]
-          && dut.det_points == det_points && dut.det_isum[det_points-1] == det_isum[det_points-1],
-          $sformatf("parameters loaded as written, %0d law and %0d det_law points", law_points, det_points));
+          && dut.det_points == det_points && dut.det_isum[det_points-1] == det_isum[det_points-1]
+          && dut.comp_points == comp_points && dut.comp_amplitude[0] == comp_amplitude[0],
+          $sformatf("parameters loaded as written, %0d law, %0d det_law and %0d compression points",
+                    law_points, det_points, comp_points));
 
     // detector law inside, between and beyond its points
     begin
@@ -393,6 +419,21 @@ module ronzgf_tb;
             $sformatf("Q=1 peak gain %.4f dB against %.4f dB analytic, limit 0.05 dB", peak_db, magnitude_db(cf, 1.0)));
     end
 
+    // test mode at Q=1 with tones between and beyond the compression points
+    cf = analytic_cf(1.0);
+    begin
+      real amplitudes[3];
+      amplitudes = '{$sqrt(comp_amplitude[1] * comp_amplitude[2]), $sqrt(comp_amplitude[3] * comp_amplitude[4]),
+                     2.0 * comp_amplitude[comp_points-1]};
+      foreach (amplitudes[i]) begin
+        run_tone(cf, amplitudes[i] / ($sqrt(2.0) * magnitude(cf, 1.0)), 1, 0, 2'b00);
+        expected = settled_db(cf, 1.0, amplitudes[i] / ($sqrt(2.0) * magnitude(cf, 1.0)));
+        check(difference(result_iout_db, expected) < 0.05,
+              $sformatf("Q=1 tone of %.3g A linear peak: %.4f dB against %.4f dB, compression %.4f dB",
+                        amplitudes[i], result_iout_db, expected, expected - magnitude_db(cf, 1.0)));
+      end
+    end
+
     // test mode at maximum Q, which sets the integration error
     cf = analytic_cf(iq_floor);
     worst = 0.0;
@@ -412,7 +453,7 @@ module ronzgf_tb;
       static real levels[3] = '{100e-12, 3e-9, 100e-9};
       foreach (levels[i]) begin
         fixed_ipd = loop_ipd(cf_qmax_hz, levels[i]);
-        expected = magnitude_db(cf_qmax_hz, ratio_of(fixed_ipd));
+        expected = settled_db(cf_qmax_hz, ratio_of(fixed_ipd), levels[i]);
         run_tone(cf_qmax_hz, levels[i], 0, 0, 2'b00);
         check(difference(result_iout_db, expected) < 0.05 && difference(result_ipd, fixed_ipd) < 0.01 * fixed_ipd,
               $sformatf("closed loop at %g A: %.4f dB and Ipd %.4e A against fixed point %.4f dB and %.4e A",

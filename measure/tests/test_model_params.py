@@ -121,6 +121,7 @@ def typical():
         "release_s": 4.8986e-3, "cf_qmax_hz": 3341.69,
         "law": [(1e-10 * 10 ** (step / 10), 0.15 + 0.03 * step) for step in range(41)],
         "det_law": [(6e-10 * 10 ** (step / 5), 6.2e-10 * 10 ** (step / 5.3)) for step in range(16)],
+        "compression": [(1.38e-9 * 10 ** (step / 2), 0.97 * 10 ** (-step / 8)) for step in range(6)],
     }
 
 
@@ -129,7 +130,7 @@ def test_file_round_trip(tmp_path):
     back = read(tmp_path / "params.txt")
     assert back.pop("corner") == "tt"
     expected = typical()
-    for name in ("law", "det_law"):
+    for name in ("law", "det_law", "compression"):
         assert np.array(back.pop(name)) == pytest.approx(np.array(expected[name]), rel=1e-8)
     for name, number in back.items():
         assert number == pytest.approx(expected[name], rel=1e-8), name
@@ -158,6 +159,8 @@ def test_refuses_the_garbled_test_input():
     (lambda text: text.replace("det_law 6e-10 ", "det_law 6e-8 "), "det_law's Isum does not rise"),
     (lambda text: text.replace("det_law 6e-10 6.2e-10", "det_law 6e-10 -6.2e-10"), "not two positive"),
     (lambda text: text + "det_law 1e-6\n", "not a parameter line"),
+    (lambda text: text.replace("compression 1.38e-09 ", "compression 1e-06 "), "compression's amplitude does not rise"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("compression")), "compression has 0"),
     (lambda text: text + "iq_floor 0.2\n", "repeats iq_floor"),
     (lambda text: text.replace("iq_floor 0.14877", "iq_floor 1.2"), "below 1"),
     (lambda text: text.replace("attack_s 0.0090188", "attack_s nan"), "attack_s"),
@@ -175,10 +178,52 @@ def test_missing_file_fails(tmp_path):
         read(tmp_path / "params.txt")
 
 
+def squeeze(amplitude):
+    """A made-up compression law, large over small-signal gain against the linear output peak."""
+    return 1 / np.sqrt(1 + amplitude / 10e-9)
+
+
+def staircase_tone(frequency, small_signal, moving=None, levels=6):
+    """The compression deck's staircase, with the output squeezed by squeeze()."""
+    time = np.arange(0, 4 * levels * 100 + 26) / (100 * frequency)
+    stair = np.minimum(np.floor(time * frequency / 4 + 1e-6), levels - 1)
+    level = 1e-9 * 10 ** (stair / 2)
+    source = level * np.sin(2 * np.pi * frequency * time)
+    factor = squeeze(level * small_signal)
+    if moving is not None:
+        factor = np.where(stair == moving, factor * (1 + 0.1 * (time * frequency % 4) / 4), factor)
+    return time, source, small_signal * factor * level * np.sin(2 * np.pi * frequency * time)
+
+
+def test_compression_reads_a_known_law():
+    points = model_params.compression_points(*staircase_tone(2754.0, 1.38), 2754.0, 1.38)
+    assert len(points) == 6
+    for stair, (linear, factor) in enumerate(points):
+        assert linear == pytest.approx(1.38e-9 * 10 ** (stair / 2), rel=1e-3)
+        assert factor == pytest.approx(squeeze(linear), rel=1e-3)
+
+    # the same run against a small-signal gain twice as large halves every factor
+    doubled = model_params.compression_points(*staircase_tone(2754.0, 1.38), 2754.0, 2.76)
+    assert [factor for _, factor in doubled] == pytest.approx([factor / 2 for _, factor in points], rel=1e-6)
+
+
+@pytest.mark.parametrize("bad, message", [("moving", "moves"), ("level", "peak in"), ("short", "outside the run"),
+                                          ("gain", "positive number")])
+def test_compression_refuses_a_garbled_run(bad, message):
+    time, source, output = staircase_tone(2754.0, 1.38, moving=3 if bad == "moving" else None)
+    small_signal = float("nan") if bad == "gain" else 1.38
+    if bad == "level":
+        source = source * 2
+    if bad == "short":
+        time, source, output = (column[time < 20 / 2754.0] for column in (time, source, output))
+    with pytest.raises(MeasureError, match=message):
+        model_params.compression_points(time, source, output, 2754.0, small_signal)
+
+
 def block_runs(folder):
-    """Run folders as the three block decks write them, with known answers."""
-    testmode, law, detector = (folder / name for name in ("testmode", "agc_law", "detector"))
-    for where in (testmode, law, detector):
+    """Run folders as the four block decks write them, with known answers."""
+    testmode, law, detector, compression = (folder / name for name in ("testmode", "agc_law", "detector", "compression"))
+    for where in (testmode, law, detector, compression):
         where.mkdir()
     for case, f0, quality in (("q1", 3677.0, 0.92), ("qmax", 3370.0, 4.75)):
         output = 1.34 * ozgf(SWEEP, f0, quality)
@@ -192,7 +237,10 @@ def block_runs(folder):
     ipd = 0.6e-9 * 10 ** (np.arange(16) / 5)
     np.savetxt(detector / "detector_dc.txt", np.column_stack([np.arange(16), ipd, ipd, ipd, 0.16 + 0.033 * np.log(ipd / 0.6e-9)]),
                header="v-sweep pin_a isum_a ipd_a cap_v", comments="", fmt="%.12e")
-    return testmode, law, detector
+    frequency, top = model_params.centre_q1(testmode)
+    np.savetxt(compression / "model_compression.txt", np.column_stack(staircase_tone(frequency, top)),
+               header="time i(vin) i(vout)", comments="", fmt="%.12e")
+    return testmode, law, detector, compression
 
 
 def test_build_from_block_runs(tmp_path):
@@ -206,6 +254,10 @@ def test_build_from_block_runs(tmp_path):
     assert (params["attack_s"], params["release_s"]) == pytest.approx((9.02e-3, 4.9e-3))
     pin = 0.6e-9 * 10 ** (10 / 5)
     assert params["det_law"][10] == pytest.approx((np.hypot(pin, 0.604e-9), pin), rel=1e-9)
+    top = 1.34 * 10 ** (ideal_peak(0.92)[0] / 20)
+    linear, factor = params["compression"][4]
+    assert linear == pytest.approx(100e-9 * top, rel=2e-3)
+    assert factor == pytest.approx(squeeze(linear), rel=2e-3)
 
     table = model_params.cap_table(tmp_path / "detector")
     assert model_params.cap_voltage(6e-9, table) == pytest.approx(0.16 + 0.033 * np.log(10), abs=1e-6)
@@ -214,13 +266,19 @@ def test_build_from_block_runs(tmp_path):
 
 
 def test_build_fails_on_a_missing_run(tmp_path):
-    testmode, law, detector = block_runs(tmp_path)
+    testmode, law, detector, compression = block_runs(tmp_path)
+    (compression / "model_compression.txt").unlink()
+    with pytest.raises(MeasureError, match="model_compression.txt is missing"):
+        build(testmode, law, detector, compression, "tt")
+    (tmp_path / "again").mkdir()
+    block_runs(tmp_path / "again")
+    testmode, law, detector, compression = (tmp_path / "again" / name for name in ("testmode", "agc_law", "detector", "compression"))
     (detector / "detector.txt").write_text("det_gain = 1.083\nattack_ms = 9.02\nrelease_ms = 4.9\n")
     with pytest.raises(MeasureError, match="det_floor_na"):
-        build(testmode, law, detector, "tt")
+        build(testmode, law, detector, compression, "tt")
     (testmode / "testmode_qmax.txt").unlink()
     with pytest.raises(MeasureError, match="testmode_qmax.txt is missing"):
-        build(testmode, law, detector, "tt")
+        build(testmode, law, detector, compression, "tt")
 
 
 def test_capacitor_table_must_rise(tmp_path):

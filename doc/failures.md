@@ -442,3 +442,17 @@ near starts amplified the noise of the drift reading. Probes now continue
 until the drift is under 0.3 V/s, the slope comes only from starts at least
 1 mV apart, and the first step assumes 7 ms, which brought the bench to 100
 to 120 s a corner with the same settling test.
+
+| Attempt | Change | gain_error_db at tt, ss_cold, ff_hot | Kept |
+|---|---|---|---|
+| 1 | the model as first written | 7.79, 8.09, 4.04 | replaced |
+| 2 | the detector follows its measured DC law (Ipd against the splitter law's sum, log-log, ends held) in place of one gain at 5 nA | 8.19 at tt (40.15 / 39.93, 21.71 / 18.69 and 5.27 / -2.92 dB), others not run | kept under attempt 3 |
+| 3 | the output carries the compression measured at Q=1 (benches/model_compression.sp, a test-mode staircase from 1 to 316 nA peak, factor against the linear output's envelope) | 1.90, 2.52, 2.47 | yes |
+
+The detector law alone made 100 nA worse, because the linear model's output
+kept rising and the lower gain at high sums pulled Ipd down further. The
+compression at Q=1 reads 0.98 at a linear output of 1.37 nA, 0.67 at 13.8 nA,
+0.32 at 138 nA and 0.23 at 438 nA at tt, 11 to 12.7 dB at the top level over
+the corners. Attempt 3 was not run without attempt 2. With both, the model
+reads 1.2 to 2.1 dB low at 100 pA at every corner, and its Ipd reads lower
+than the transistors', which fits the low Q between the test modes.

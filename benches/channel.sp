@@ -2,41 +2,138 @@
 .include benches/harness.inc
 .param fc=3.7k amp=0
 
-Btone 0 innorton I={amp}*min(time/5m,1)*sin(2*pi*{fc}*time)
+Btone 0 innorton I={amp}*min(time/20u,1)*sin(2*pi*{fc}*time)
 Iac 0 innorton dc 0 ac 1
+
+* detector state at the start of a transient
+* Bpre holds the detector capacitor at v(npre) during the operating point
+* only, and carries no current once time leaves zero or while Vpre is 0. It
+* replaces .ic because a reset, which .ic would need for every new start,
+* reloads the kit's models, about 3.4 s against 6 s for a whole probe.
+Vpre npre 0 dc 0
+Bpre x1.xlpf.cap 0 I=(v(npre) > 0 && time <= 0) ? 1m*(v(x1.xlpf.cap) - v(npre)) : 0
 
 .include benches/centre_qmax.inc
 
 .control
-save i(vsupply)
-
-* closed loop at 3 nA rms, IOUT at 0.4 V and 0.8 V
-* A step of at most 1/32 cycle keeps the trapezoidal warping of the Q=5
-* resonance under 0.05 dB. Truncation error sets the step below that.
+* closed loop at 3 nA rms, IOUT at 0.4 V and 0.8 V, then every logic pin open
+* The tone starts at full level from a searched detector capacitor voltage, as
+* in the model bench, so the loop needs a few cycles instead of 25 ms. Each run
+* reads the capacitor drift over cycles 6 to 10. While the drift is above
+* 0.3 V/s a run is a 10-cycle probe, and after that an 18-cycle measured run,
+* which must also hold its drift over cycles 10 to 18 under 0.06 V/s. The next
+* start comes from the slope of drift against start between runs at least
+* 1 mV apart, or from the last case's slope, or from a 7 ms loop time constant
+* for the very first step. The first case starts 50 mV above the detector's
+* quiet operating point. The other two start from the first one's settled
+* start with a measured run at once, because there a probe read under
+* 0.01 V/s at tt.
+* Steps follow the truncation error under a limit of 1/32 cycle, which keeps
+* the trapezoidal warping of the Q=5 resonance under 0.05 dB.
+save i(vin) i(vout) i(vsupply) v(x1.xlpf.cap)
 alterparam test=0
 alterparam qmax=0
 alterparam fc=$cf_qmax
 alterparam amp=4.2426n
 alterparam hold=0.4
 reset
-let stop = 25m + 8/$cf_qmax
-let step = 1/(32*$cf_qmax)
-set tstop = "$&stop"
-set tstep = "$&step"
-tran $tstep $tstop
-wrdata channel_04.txt i(vin) i(vout) i(vsupply)
 
-alterparam hold=0.8
-reset
-tran $tstep $tstop
-wrdata channel_08.txt i(vin) i(vout) i(vsupply)
+op
+let start = v(x1.xlpf.cap) + 0.05
+set guess = "$&start"
+let limit = 1/(32*$cf_qmax)
+let span = 10/$cf_qmax
+let grid = 1/(100*$cf_qmax)
+set limit = "$&limit"
+set probestop = "$&span"
+set grid = "$&grid"
+let span = 18/$cf_qmax
+set tstop = "$&span"
 
-* logic inputs open
-alterparam hold=0.4
-alterparam open=1
-alterparam rlogic=1t
-reset
-tran $tstep $tstop
-wrdata channel_open.txt i(vin) i(vout) i(vsupply)
+set slope = 0
+foreach case 1 2 3
+  if $case = 1
+    set file = channel_04.txt
+  end
+  if $case = 2
+    alter vout dc=0.8
+    set file = channel_08.txt
+  end
+  if $case = 3
+    * The pins are open from the operating point on, as on a board.
+    alterparam hold=0.4
+    alterparam open=1
+    alterparam rlogic=1t
+    reset
+    set file = channel_open.txt
+  end
+
+  set settled = 0
+  set measure = 0
+  if $case > 1
+    set measure = 1
+  end
+  set measured = 0
+  foreach run 1 2 3 4 5 6
+    if $settled = 0
+      alter vpre dc=$guess
+      if $measure = 0
+        tran $grid $probestop 0 $limit
+        linearize v(x1.xlpf.cap)
+        let cap = v(x1.xlpf.cap)
+        let rate = (mean(cap[800,999]) - mean(cap[600,799]))*$cf_qmax/2
+        echo search for $file: probe from $guess V drifts $&rate V/s
+      else
+        let count = $measured + 1
+        set measured = "$&count"
+        tran $grid $tstop 0 $limit
+        set plot = $curplot
+        linearize v(x1.xlpf.cap)
+        let cap = v(x1.xlpf.cap)
+        let rate = (mean(cap[800,999]) - mean(cap[600,799]))*$cf_qmax/2
+        let drift = (mean(cap[1600,1799]) - mean(cap[1000,1199]))*$cf_qmax/6
+        echo search for $file: run from $guess V drifts $&rate V/s, then $&drift V/s while measured
+        if abs(rate) < 0.06 & abs(drift) < 0.06
+          set settled = 1
+          setplot $plot
+          wrdata $file i(vin) i(vout) i(vsupply)
+        end
+      end
+      if $settled = 0
+        if $run > 1
+          let apart = $guess - $last
+          if abs(apart) > 1m
+            let slope = (rate - $lastrate)/apart
+            set slope = "$&slope"
+          end
+        end
+        if $slope = 0
+          let next = $guess + rate*7m
+        else
+          if $slope > -1
+            echo Error: the detector drift does not fall as its start rises, so no settled state was found
+            quit 1
+          end
+          let next = $guess - rate/$slope
+        end
+        let move = next - $guess
+        if abs(move) > 0.05
+          let next = $guess + 0.05*move/abs(move)
+        end
+        set measure = 0
+        if abs(rate) < 0.3 & $measured < 3
+          set measure = 1
+        end
+        set last = $guess
+        set lastrate = "$&rate"
+        set guess = "$&next"
+      end
+    end
+  end
+  if $settled = 0
+    echo Error: the detector still drifts after six runs, so the loop did not settle for $file
+    quit 1
+  end
+end
 .endc
 .end

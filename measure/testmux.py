@@ -45,6 +45,10 @@ def figures():
     found["tp10_iout_na"] = 1e9 * abs(window(time, table["i(vout)"], t10 + 1e-3, t11)).max()
 
     start, stop = time[-1] - 8 / frequency, time[-1]
+    # A device current missing from the save list comes back as its final value
+    # alone, so a flat reading means it was never saved.
+    if np.ptp(window(time, table["ipd"], start, stop)) == 0:
+        raise MeasureError("the detector current holds one value over the TPSEL=01 reading, so it was not saved as a waveform")
     found["tp01_error_pct"] = detector_error_pct(mean(time, test_pin, start, stop), mean(time, table["ipd"], start, stop))
     found["tp01_na"] = 1e9 * abs(mean(time, test_pin, start, stop))
     return found

@@ -244,8 +244,7 @@ def test_off_reading():
         testmux.off_na(time, tone, QMAX, 0, 0.5 / QMAX)
 
 
-@pytest.mark.parametrize("glitch", [0.0, 1e-6])
-def test_testmux(folder, glitch):
+def write_testmux(folder, glitch=0.0, ripple=0.2):
     frequency = np.logspace(3, np.log10(20e3), 261)
     one = np.ones_like(frequency) + 0j
     for hold, loss in (("04", 0.98), ("08", 0.9)):
@@ -257,12 +256,18 @@ def test_testmux(folder, glitch):
     (folder / "cf.txt").write_text(f"cf_qmax_hz = {QMAX}\nt10_s = {t10}\nt11_s = {t11}\nt01_s = {t01}\n")
     time, source, output = closed_loop(QMAX, 3e-9, 22.0, stop=t01 + 1e-3 + 8 / QMAX)
     steered = (time > t10) & (time < t11)
-    detector = -0.8e-9 * np.ones_like(time)
+    # The ripple at twice the tone averages out over the whole cycles read.
+    detector = -0.8e-9 * (1 + ripple * np.sin(4 * np.pi * QMAX * time))
     test_pin = np.where(steered, 0.95 * output, np.where(time < t10, 3e-12, np.where(time < t01, -5e-12, 0.88e-9)))
     # the switch to TPSEL=11 kicks TP just after t11, which no reading may see
     test_pin = test_pin + np.where((time > t11) & (time < t11 + 50e-6), glitch, 0.0)
     write(folder / "mux_tone.txt", {"time": time, "i(vin)": source, "i(vout)": np.where(time < t10, output, 2e-12),
                                     "i(vtp)": test_pin, "ipd": detector})
+
+
+@pytest.mark.parametrize("glitch", [0.0, 1e-6])
+def test_testmux(folder, glitch):
+    write_testmux(folder, glitch)
     found = testmux.figures()
     assert found["error_db"] == pytest.approx(-20 * np.log10(0.9), abs=0.01)
     assert found["tp10_error_db"] == pytest.approx(20 * np.log10(0.95), abs=0.01)
@@ -270,3 +275,8 @@ def test_testmux(folder, glitch):
     assert found["tp11_na"] == pytest.approx(0.005, rel=1e-3)
     assert found["tp01_error_pct"] == pytest.approx(10, abs=1e-3)
 
+
+def test_testmux_fails_on_a_constant_detector_current(folder):
+    write_testmux(folder, ripple=0.0)
+    with pytest.raises(testmux.MeasureError):
+        testmux.figures()

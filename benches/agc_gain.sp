@@ -1,6 +1,6 @@
 * ronzgf closed-loop gain at 50 pA, 100 pA and 100 nA
 .include benches/harness.inc
-.param fc=3.7k amp=0 rise=5m vcap=0
+.param fc=3.7k amp=0 rise=5m
 
 * loud=0 stops after the 50 pA run, for the mismatch spread of that gain alone
 .param loud=1
@@ -9,17 +9,13 @@
 Btone 0 innorton I={amp}*min(time/{rise},1)*sin(2*pi*{fc}*time)
 Iac 0 innorton dc 0 ac 1
 
-* detector state at the start of every transient
-.ic v(x1.xlpf.cap)={vcap}
-
 .include benches/centre_qmax.inc
 .include benches/centre_q1.inc
 
 .control
 * quiet levels from rest
-* The tone ramps over 5 ms and settles 20 ms before 8 cycles. Each run starts
-* from the detector's own operating point, so the .ic above changes nothing
-* there. A step of at most 1/32 cycle keeps the trapezoidal warping of the Q=5
+* The tone ramps over 5 ms and settles 20 ms before 8 cycles from the
+* detector's own operating point. A step of at most 1/32 cycle keeps the trapezoidal warping of the Q=5
 * resonance under 0.05 dB. Truncation error sets the step below that.
 save i(vin) i(vout) v(x1.xlpf.cap)
 alterparam test=0
@@ -38,11 +34,6 @@ foreach level 1 2
     alterparam amp=141.42p
     set file = gain_100pa.txt
   end
-  reset
-  op
-  let rest = v(x1.xlpf.cap)
-  set rest = "$&rest"
-  alterparam vcap=$rest
   reset
   tran $tstep $tstop
   wrdata $file i(vin) i(vout)
@@ -69,7 +60,6 @@ foreach case 1 2
     set file = gain_100na_q1.txt
   end
   alterparam fc=$tone
-  alterparam vcap=0
   reset
 
   op
@@ -93,8 +83,7 @@ foreach case 1 2
   set settled = 0
   foreach run 1 2 3 4 5
     if $settled = 0
-      alterparam vcap=$guess
-      reset
+      alter vpre dc=$guess
       if $run < 3
         tran $probegrid $probestop 0 $maxstep
       else

@@ -47,4 +47,13 @@ Rtpsel0 ntpsel0 tpsel0 {rlogic}
 
 X1 vdd 0 ibias iin iout tp test qmax tpsel1 tpsel0 ronzgf
 
+* detector state at the start of a transient
+* Bpre holds the detector capacitor at v(npre) during the operating point
+* only, and carries no current once time leaves zero or while Vpre is 0, so a
+* deck sets a start with "alter vpre dc=V" and no reset. It replaces .ic
+* because a reset, which .ic needs for every new start, reloads the kit's
+* models, about 3.4 s against 6 s for a whole probe.
+Vpre npre 0 dc 0
+Bpre x1.xlpf.cap 0 I=(v(npre) > 0 && time <= 0) ? 1m*(v(x1.xlpf.cap) - v(npre)) : 0
+
 .option abstol=1e-15

@@ -5,14 +5,6 @@
 Btone 0 innorton I={amp}*min(time/20u,1)*sin(2*pi*{fc}*time)
 Iac 0 innorton dc 0 ac 1
 
-* detector state at the start of a transient
-* Bpre holds the detector capacitor at v(npre) during the operating point
-* only, and carries no current once time leaves zero or while Vpre is 0, as
-* in every AC run here. It replaces .ic because a reset, which .ic would need
-* for every new start, reloads the kit's models.
-Vpre npre 0 dc 0
-Bpre x1.xlpf.cap 0 I=(v(npre) > 0 && time <= 0) ? 1m*(v(x1.xlpf.cap) - v(npre)) : 0
-
 .include benches/centre_qmax.inc
 
 .control

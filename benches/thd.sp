@@ -1,12 +1,9 @@
 * ronzgf distortion at 200 nA peak
 .include benches/harness.inc
-.param fc=3.7k amp=0 rise=5m vcap=0
+.param fc=3.7k amp=0 rise=5m
 
 Btone 0 innorton I={amp}*min(time/{rise},1)*sin(2*pi*{fc}*time)
 Iac 0 innorton dc 0 ac 1
-
-* detector state at the start of every transient
-.ic v(x1.xlpf.cap)={vcap}
 
 .include benches/centre_qmax.inc
 .include benches/centre_q1.inc
@@ -58,8 +55,7 @@ foreach case 1 2
   set settled = 0
   foreach run 1 2 3 4 5
     if $settled = 0
-      alterparam vcap=$guess
-      reset
+      alter vpre dc=$guess
       if $run < 3
         tran $probestep $probestop 0 $probestep
         linearize v(x1.xlpf.cap)

@@ -341,6 +341,9 @@ these was tried on the nominal tt run and dropped:
 | 7 | thd starts each case at full level from a detector voltage found by two probes and secant steps | kept: 209, 257 and 157 s at tt, ss_cold and ff_hot against 303, 283 and 382 s, THD within 0.05 points |
 | 8 | agc_gain the same way | dropped: 50 pA at ss_cold needed every allowed run, and no mismatch run showed it holds |
 | 9 | agc_gain's two 100 nA runs alone the same way, with truncation-error steps under 1/32 cycle; the 50 pA and 100 pA runs keep their 25 ms from rest | kept: 2.7, 2.5 and 2.7 CPU-minutes at tt, ss_cold and ff_hot against 4.0 and 3.3 for the old deck at tt and ss_cold under the same load; the 100 nA gain moved by 0.03, 0.10 and 0.15 dB (more settled), gain_drop 40.81, 40.80 and 37.53 dB |
+| 10 | channel and testmux the same way, each new start set with `.ic` and a reset | dropped: channel at tt 103 to 76 s, testmux at tt 67.9 to 73.5 s, because every reset reloads the kit's models (about 3.4 s) |
+| 11 | a start source in the harness (Bpre holds the capacitor during the operating point only) set with `alter`, no reset a start; channel's second and third cases start from the first's settled start, testmux searches at TPSEL=00 and then steps | kept: channel 103, 95 and 132 s to 53, 50 and 49 s, testmux 68, 66 and 89 s to 53, 55 and 54 s at tt, ss_cold and ff_hot, gains within 0.05 dB (lower, more settled), tp01 within 0.02 points; thd and agc_gain took the same start, with THD unchanged at tt over its five samples |
+| 12 | testmux read the detector current from a save made before the resets | caught: a reset drops saves of device parameters, so Ipd came back as one value and tp01 read 3.15% instead of 5.72%; the save now follows the last reset, and the measure fails on a flat current |
 
 The shared harness and the two agc_step pairs run side by side cut wall time
 but not CPU. With attempt 7 an estimate from single runs, timed while other

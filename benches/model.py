@@ -87,19 +87,14 @@ def figures(folder, corner, header, netlist):
     runs = {name: start(folder / name, deck(header, netlist, bench)) for name, bench in BLOCKS.items()}
     finish(runs, WRITES)
 
-    # Compression needs the Q=1 centre and the held sections need the detector
-    # table, so both run after the blocks.
+    # Compression at Q=1 needs the Q=1 centre from the test-mode run, so it runs alone after the blocks.
     frequency = model_params.centre_q1(folder / "testmode")[0]
-    holds = model_params.hold_voltages(model_params.cap_table(folder / "detector"))
-    held = " ".join(f"vhold{index}={voltage:.6f}" for index, voltage in enumerate(holds, start=1))
     runs = {"compression": start(folder / "compression",
-                                 deck(header, netlist, "model_compression.sp", f".param fc={frequency:.9g}")),
-            "section": start(folder / "section", deck(header, netlist, "model_section.sp", f".param {held}"))}
-    finish(runs, {"compression": ["model_compression.txt"],
-                  "section": ["model_section.txt", *[f"model_section_{index}.txt" for index in range(1, len(holds) + 1)]]})
+                                 deck(header, netlist, "model_compression.sp", f".param fc={frequency:.9g}"))}
+    finish(runs, {"compression": ["model_compression.txt"]})
 
     params = model_params.build(folder / "testmode", folder / "agc_law", folder / "detector", folder / "compression",
-                                folder / "section", corner)
+                                corner)
     path = folder / "model_params.txt"
     model_params.write(path, params)
     frequency = params["cf_qmax_hz"]
@@ -136,8 +131,6 @@ def figures(folder, corner, header, netlist):
         "cf_qmax_khz": frequency / 1e3,
         "compression_top_db": 20 * math.log10(params["compression"][-1][1]),
     }
-    for index, (ratio, f0, quality) in enumerate(params["section"], start=1):
-        readable |= {f"section_{index}_ratio": ratio, f"section_{index}_f0_khz": f0 / 1e3, f"section_{index}_q": quality}
     return {"gain_error_db": abs(worst)} | found | readable
 
 

@@ -13,12 +13,10 @@ SCALARS = ("f0_q1_hz", "q_q1", "f0_qmax_hz", "q_qmax", "gain", "iq_floor", "det_
            "attack_s", "release_s", "cf_qmax_hz")
 LAW_POINTS = 41
 STAIR_S = 1e-3
-SECTION_LEAST = 2
 TABLES = {"law": ("Ipd", 8), "det_law": ("Isum", 8), "compression": ("amplitude", 3)}
 STAIRS = 6
 STAIR_CYCLES = 4
 READ_CYCLES = 2
-SECTION_IPD = (1e-9, 2.5e-9, 6e-9, 15e-9)
 
 
 def ozgf(frequency, f0, quality):
@@ -192,47 +190,6 @@ def cap_voltage(ipd, table):
     return float(np.interp(math.log(ipd), np.log(currents), voltages))
 
 
-def hold_voltages(table, currents=SECTION_IPD):
-    """The capacitor voltages that hold the detector at each Ipd of the section runs."""
-    return [cap_voltage(current, table) for current in currents]
-
-
-def ipd_at_cap(cap, table):
-    """Ipd for a capacitor voltage inside the detector's DC table, linear in log Ipd."""
-    currents, voltages = table
-    if not voltages[0] <= cap <= voltages[-1]:
-        raise MeasureError(f"the capacitor voltage {cap:.4g} V lies outside the detector table "
-                           f"({voltages[0]:.4g} to {voltages[-1]:.4g} V)")
-    return float(np.exp(np.interp(cap, voltages, np.log(currents))))
-
-
-def law_ratio(ipd, law):
-    """IQ/IQ(Q=1) at one Ipd from the law's (Ipd, ratio) points, linear in log Ipd and clamped."""
-    currents = np.array([point[0] for point in law], float)
-    ratios = np.array([point[1] for point in law], float)
-    if len(currents) < 2 or np.any(np.diff(currents) <= 0) or currents[0] <= 0:
-        raise MeasureError("the law needs at least two points with Ipd rising")
-    if not (math.isfinite(ipd) and ipd > 0):
-        raise MeasureError(f"Ipd must be a positive number, not {ipd!r}")
-    return float(np.interp(math.log(ipd), np.log(currents), ratios))
-
-
-def section_table(held, test_points):
-    """(ratio, f0, Q) of the held runs and both test modes, ratio rising.
-
-    Ratios closer than 1% of each other give no slope worth having, so such a
-    pair fails rather than being merged.
-    """
-    points = sorted([*held, *test_points])
-    for point in points:
-        if len(point) != 3 or not all(math.isfinite(number) and number > 0 for number in point):
-            raise MeasureError(f"the section point {point!r} is not three positive numbers")
-    for earlier, later in zip(points, points[1:]):
-        if later[0] < earlier[0] * 1.01:
-            raise MeasureError(f"section ratios {earlier[0]:.4g} and {later[0]:.4g} lie within 1% of each other")
-    return points
-
-
 def detector_law(pin, ipd, floor):
     """(Isum, Ipd) at DC, with Isum = sqrt(pin^2 + floor^2) as the model forms it, Isum rising.
 
@@ -293,20 +250,8 @@ def compression_points(time, source, output, frequency, small_signal, stairs=STA
     return found
 
 
-def held_sections(folder, gain, law, table, runs=len(SECTION_IPD)):
-    """(ratio, f0, Q) of each held-detector run, fitted as the maximum-Q test mode is."""
-    holds = read_values("model_section.txt", folder)
-    found = []
-    for run in range(1, runs + 1):
-        response = read_table(f"model_section_{run}.txt", folder)
-        f0, quality = solve_qmax(response.scale, response["i(vout)"] / response["i(vin)"], gain)
-        cap = value(holds, f"hold_{run}", "model_section.txt")
-        found.append((law_ratio(ipd_at_cap(cap, table), law), f0, quality))
-    return found
-
-
-def build(testmode, law, detector, compression, section, corner):
-    """Every parameter from the five run folders: testmode, agc_law, detector, compression and section."""
+def build(testmode, law, detector, compression, corner):
+    """Every parameter from the four run folders: testmode, agc_law, detector and compression."""
     q1 = read_table("testmode_q1.txt", testmode)
     top = read_table("testmode_qmax.txt", testmode)
     f0_q1, q_q1, gain = fit_q1(q1.scale, q1["i(vout)"] / q1["i(vin)"])
@@ -329,8 +274,6 @@ def build(testmode, law, detector, compression, section, corner):
     found = read_values("detector.txt", detector)
     floor = value(found, "det_floor_na", "detector.txt") * 1e-9
     table = read_table("detector_dc.txt", detector)
-    ratios = [(ipd, current / iq_q1) for ipd, current in points]
-    held = held_sections(section, gain, ratios, cap_table(detector))
     params = {
         "corner": corner,
         "f0_q1_hz": f0_q1, "q_q1": q_q1, "f0_qmax_hz": f0_qmax, "q_qmax": q_qmax, "gain": gain,
@@ -340,17 +283,16 @@ def build(testmode, law, detector, compression, section, corner):
         "attack_s": value(found, "attack_ms", "detector.txt") * 1e-3,
         "release_s": value(found, "release_ms", "detector.txt") * 1e-3,
         "cf_qmax_hz": cf_qmax,
-        "law": ratios,
+        "law": [(ipd, current / iq_q1) for ipd, current in points],
         "det_law": detector_law(table["pin_a"], table["ipd_a"], floor),
         "compression": stairs,
-        "section": section_table(held, [(iq_qmax / iq_q1, f0_qmax, q_qmax), (1.0, f0_q1, q_q1)]),
     }
     check(params)
     return params
 
 
 def check(params):
-    missing = [name for name in ("corner", *SCALARS, *TABLES, "section") if name not in params]
+    missing = [name for name in ("corner", *SCALARS, *TABLES) if name not in params]
     if missing:
         raise MeasureError(f"the parameters lack {', '.join(missing)}")
     if not str(params["corner"]).strip() or len(str(params["corner"]).split()) != 1:
@@ -370,19 +312,6 @@ def check(params):
                 raise MeasureError(f"the {name} point {first!r} {second!r} is not two positive numbers")
         if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
             raise MeasureError(f"the {name}'s {abscissa} does not rise from point to point")
-    points = params["section"]
-    if len(points) < SECTION_LEAST:
-        raise MeasureError(f"the section has {len(points)} points, at least {SECTION_LEAST} are needed")
-    for point in points:
-        if len(point) != 3 or not all(math.isfinite(number) and number > 0 for number in point):
-            raise MeasureError(f"the section point {point!r} is not three positive numbers")
-    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
-        raise MeasureError("the section's ratio does not rise from point to point")
-    for name, (ratio, f0, quality) in {"maximum-Q": (params["iq_floor"], params["f0_qmax_hz"], params["q_qmax"]),
-                                       "Q=1": (1.0, params["f0_q1_hz"], params["q_q1"])}.items():
-        if not any(abs(point[0] - ratio) <= 1e-6 * ratio and abs(point[1] - f0) <= 1e-6 * f0
-                   and abs(point[2] - quality) <= 1e-6 * quality for point in points):
-            raise MeasureError(f"the section lacks the {name} test-mode point")
 
 
 def write(path, params, source="benches/model.py"):
@@ -392,7 +321,6 @@ def write(path, params, source="benches/model.py"):
     lines += [f"{name} {params[name]:.9g}" for name in SCALARS]
     for name in TABLES:
         lines += [f"{name} {first:.9g} {second:.9g}" for first, second in params[name]]
-    lines += [f"section {ratio:.9g} {f0:.9g} {quality:.9g}" for ratio, f0, quality in params["section"]]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -400,7 +328,7 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    params, tables = {}, {name: [] for name in (*TABLES, "section")}
+    params, tables = {}, {name: [] for name in TABLES}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         words = line.split("#", 1)[0].split()
         if not words:
@@ -408,9 +336,6 @@ def read(path):
         try:
             if words[0] in TABLES and len(words) == 3:
                 tables[words[0]].append((float(words[1]), float(words[2])))
-                continue
-            if words[0] == "section" and len(words) == 4:
-                tables["section"].append(tuple(float(word) for word in words[1:]))
                 continue
             if words[0] == "corner" and len(words) == 2:
                 params["corner"] = words[1]

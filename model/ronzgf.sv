@@ -3,8 +3,6 @@
 // Real-number model of the ronzgf channel. Four biquad sections share one w0
 // and Q, three low-pass and one two-pole, one-zero, and the output is their
 // linear response times the compression measured at Q=1 for its amplitude.
-// With the loop closed, f0 and 1/Q follow IQ through a table measured with
-// the detector held, and the test modes take their own fits.
 // A tenth of the output
 // feeds a detector whose current Ipd follows the detector's measured DC law
 // and sets Q through the closed-loop law.
@@ -34,8 +32,6 @@ module ronzgf_model (
   int  det_points;
   real comp_amplitude[0:LAW_MAX-1], comp_log_amplitude[0:LAW_MAX-1], comp_log_factor[0:LAW_MAX-1];
   int  comp_points;
-  real section_ratio[0:LAW_MAX-1], section_f0[0:LAW_MAX-1], section_inverse_q[0:LAW_MAX-1];
-  int  section_points;
   real max_step_s;
 
   // state
@@ -93,40 +89,14 @@ module ronzgf_model (
     end
   endtask
 
-  // section table segment of r, the first or last beyond either end
-  function automatic int section_low(real r);
-    int low, high, middle;
-    low = 0;
-    high = section_points - 1;
-    while (high - low > 1) begin
-      middle = (low + high) / 2;
-      if (section_ratio[middle] <= r) low = middle;
-      else high = middle;
-    end
-    return low;
-  endfunction
-
-  // position within segment low, clamped to the table
-  function automatic real section_position(real r, int low);
-    real position;
-    position = (r - section_ratio[low]) / (section_ratio[low+1] - section_ratio[low]);
-    if (position < 0.0) return 0.0;
-    if (position > 1.0) return 1.0;
-    return position;
-  endfunction
-
   function automatic real f0_at(real r);
-    int low;
-    if (test === 1'b1) return qmax === 1'b1 ? f0_qmax_hz : f0_q1_hz;
-    low = section_low(r);
-    return section_f0[low] + (section_f0[low+1] - section_f0[low]) * section_position(r, low);
+    return f0_qmax_hz + (f0_q1_hz - f0_qmax_hz) * (r - iq_floor) / (1.0 - iq_floor);
   endfunction
 
   function automatic real inverse_q_at(real r);
-    int low;
-    if (test === 1'b1) return qmax === 1'b1 ? 1.0 / q_qmax : 1.0 / q_q1;
-    low = section_low(r);
-    return section_inverse_q[low] + (section_inverse_q[low+1] - section_inverse_q[low]) * section_position(r, low);
+    real inverse;
+    inverse = 1.0 / q_qmax + (1.0 / q_q1 - 1.0 / q_qmax) * (r - iq_floor) / (1.0 - iq_floor);
+    return inverse > 0.02 ? inverse : 0.02;
   endfunction
 
   // law from Ipd to IQ/IQ(Q=1), linear in log Ipd and clamped at both ends
@@ -197,7 +167,7 @@ module ronzgf_model (
     bit have_corner;
     string line, where;
     int file, number, index;
-    real first, second, top_hz;
+    real first, second, top_hz, low_ratio, high_ratio;
 
     error = "";
     loaded = 0;
@@ -205,7 +175,6 @@ module ronzgf_model (
     law_points = 0;
     det_points = 0;
     comp_points = 0;
-    section_points = 0;
     have_corner = 0;
     foreach (found[i]) found[i] = 0;
 
@@ -295,28 +264,6 @@ module ronzgf_model (
         continue;
       end
 
-      if (words[0] == "section") begin
-        if (words.size() != 4 || !is_number(words[1]) || !is_number(words[2]) || !is_number(words[3])) begin
-          error = $sformatf("%s: section takes three numbers, RATIO, F0_HZ and Q", where);
-          continue;
-        end
-        if (section_points == LAW_MAX)
-          error = $sformatf("%s: more than %0d section points", where, LAW_MAX);
-        else if (words[1].atoreal() <= 0.0 || words[2].atoreal() <= 0.0 || words[3].atoreal() <= 0.0)
-          error = $sformatf("%s: section values must be positive", where);
-        else if (words[2].atoreal() > 1e6 || words[3].atoreal() > 50.0)
-          error = $sformatf("%s: section f0 above 1 MHz or Q above 50", where);
-        else if (section_points > 0 && words[1].atoreal() <= section_ratio[section_points-1])
-          error = $sformatf("%s: section ratio not ascending", where);
-        else begin
-          section_ratio[section_points] = words[1].atoreal();
-          section_f0[section_points] = words[2].atoreal();
-          section_inverse_q[section_points] = 1.0 / words[3].atoreal();
-          section_points++;
-        end
-        continue;
-      end
-
       index = -1;
       foreach (names[i]) if (words[0] == names[i]) index = i;
       if (index < 0)
@@ -342,8 +289,6 @@ module ronzgf_model (
       error = $sformatf("%s: det_law has %0d points, at least 8 needed", path, det_points);
     if (error == "" && comp_points < 3)
       error = $sformatf("%s: compression has %0d points, at least 3 needed", path, comp_points);
-    if (error == "" && section_points < 2)
-      error = $sformatf("%s: section has %0d points, at least 2 needed", path, section_points);
     if (error != "") return;
 
     f0_q1_hz = values[0];
@@ -375,12 +320,21 @@ module ronzgf_model (
       return;
     end
 
-    // Step limit of 1/64 cycle at the highest f0, which lies at a table point
-    // or a test mode because f0 is piecewise linear and clamped.
+    // Step limit of 1/64 cycle at the highest f0. f0 is linear in r, so its
+    // ends over the law and both test values bound it.
+    low_ratio = iq_floor;
+    high_ratio = 1.0;
+    for (int i = 0; i < law_points; i++) begin
+      if (law_ratio[i] < low_ratio) low_ratio = law_ratio[i];
+      if (law_ratio[i] > high_ratio) high_ratio = law_ratio[i];
+    end
     top_hz = cf_qmax_hz;
-    if (f0_q1_hz > top_hz) top_hz = f0_q1_hz;
-    if (f0_qmax_hz > top_hz) top_hz = f0_qmax_hz;
-    for (int i = 0; i < section_points; i++) if (section_f0[i] > top_hz) top_hz = section_f0[i];
+    if (f0_at(low_ratio) <= 0.0 || f0_at(high_ratio) <= 0.0) begin
+      error = $sformatf("%s: f0 falls to zero within the law's range", path);
+      return;
+    end
+    if (f0_at(low_ratio) > top_hz) top_hz = f0_at(low_ratio);
+    if (f0_at(high_ratio) > top_hz) top_hz = f0_at(high_ratio);
     max_step_s = 1.0 / (STEPS_PER_CYCLE * top_hz);
     loaded = 1;
   endtask

@@ -46,12 +46,10 @@ module ronzgf_tb;
   int  det_points = 0;
   real comp_amplitude[0:255], comp_factor[0:255];
   int  comp_points = 0;
-  real section_ratio[0:255], section_f0[0:255], section_q[0:255];
-  int  section_points = 0;
 
   task automatic read_params(input string path);
     string line, name;
-    real first, second, third;
+    real first, second;
     int file, count;
     file = $fopen(path, "r");
     if (file == 0) begin
@@ -59,7 +57,7 @@ module ronzgf_tb;
       $fatal(0);
     end
     while ($fgets(line, file) > 0) begin
-      count = $sscanf(line, "%s %f %f %f", name, first, second, third);
+      count = $sscanf(line, "%s %f %f", name, first, second);
       if (count < 2) continue;
       if (name == "f0_q1_hz") f0_q1_hz = first;
       else if (name == "q_q1") q_q1 = first;
@@ -81,12 +79,6 @@ module ronzgf_tb;
         comp_amplitude[comp_points] = first;
         comp_factor[comp_points] = second;
         comp_points++;
-      end
-      else if (name == "section") begin
-        section_ratio[section_points] = first;
-        section_f0[section_points] = second;
-        section_q[section_points] = third;
-        section_points++;
       end
       else if (name == "det_law") begin
         det_isum[det_points] = first;
@@ -137,27 +129,14 @@ module ronzgf_tb;
     return magnitude_db(freq, r) + 20.0 * $log10(compression_of($sqrt(2.0) * level * magnitude(freq, r)));
   endfunction
 
-  // section table, 1/Q and f0 linear in r, held at the end points beyond
-  function automatic real section_weight(real r, int i);
-    if (r <= section_ratio[0]) return i == 0 ? 1.0 : 0.0;
-    if (r >= section_ratio[section_points-1]) return i == section_points - 1 ? 1.0 : 0.0;
-    if (i > 0 && r > section_ratio[i-1] && r <= section_ratio[i])
-      return (r - section_ratio[i-1]) / (section_ratio[i] - section_ratio[i-1]);
-    if (i < section_points - 1 && r > section_ratio[i] && r <= section_ratio[i+1])
-      return (section_ratio[i+1] - r) / (section_ratio[i+1] - section_ratio[i]);
-    return 0.0;
-  endfunction
-
   function automatic real q_of(real r);
-    real inverse = 0.0;
-    for (int i = 0; i < section_points; i++) inverse += section_weight(r, i) / section_q[i];
-    return 1.0 / inverse;
+    real inverse;
+    inverse = 1.0 / q_qmax + (1.0 / q_q1 - 1.0 / q_qmax) * (r - iq_floor) / (1.0 - iq_floor);
+    return 1.0 / (inverse > 0.02 ? inverse : 0.02);
   endfunction
 
   function automatic real f0_of(real r);
-    real f0 = 0.0;
-    for (int i = 0; i < section_points; i++) f0 += section_weight(r, i) * section_f0[i];
-    return f0;
+    return f0_qmax_hz + (f0_q1_hz - f0_qmax_hz) * (r - iq_floor) / (1.0 - iq_floor);
   endfunction
 
   // |H| of the channel, gain times three low-pass sections and the 2P1Z
@@ -390,8 +369,7 @@ module ronzgf_tb;
           && dut.release_s == release_s && dut.cf_qmax_hz == cf_qmax_hz
           && dut.law_points == law_points && dut.law_ratio[law_points-1] == law_ratio[law_points-1]
           && dut.det_points == det_points && dut.det_isum[det_points-1] == det_isum[det_points-1]
-          && dut.comp_points == comp_points && dut.comp_amplitude[0] == comp_amplitude[0]
-          && dut.section_points == section_points && dut.section_f0[1] == section_f0[1],
+          && dut.comp_points == comp_points && dut.comp_amplitude[0] == comp_amplitude[0],
           $sformatf("parameters loaded as written, %0d law, %0d det_law and %0d compression points",
                     law_points, det_points, comp_points));
 
@@ -406,25 +384,6 @@ module ronzgf_tb;
         if (difference(dut.det_law_at(probes[i]), detector_dc(probes[i])) > worst_law * detector_dc(probes[i]))
           worst_law = difference(dut.det_law_at(probes[i]), detector_dc(probes[i])) / detector_dc(probes[i]);
       check(worst_law < 1e-9, $sformatf("detector law within %.2e of the reference at five points", worst_law));
-    end
-
-    // section table with the loop closed, at and between its points and beyond both ends
-    begin
-      real probes[6];
-      real worst_section;
-      worst_section = 0.0;
-      probes = '{0.5 * section_ratio[0], section_ratio[0], 0.5 * (section_ratio[0] + section_ratio[1]),
-                 section_ratio[1], 0.3 * section_ratio[1] + 0.7 * section_ratio[2],
-                 2.0 * section_ratio[section_points-1]};
-      test = 0;
-      foreach (probes[i]) begin
-        if (difference(dut.f0_at(probes[i]), f0_of(probes[i])) / f0_of(probes[i]) > worst_section)
-          worst_section = difference(dut.f0_at(probes[i]), f0_of(probes[i])) / f0_of(probes[i]);
-        if (difference(1.0 / dut.inverse_q_at(probes[i]), q_of(probes[i])) / q_of(probes[i]) > worst_section)
-          worst_section = difference(1.0 / dut.inverse_q_at(probes[i]), q_of(probes[i])) / q_of(probes[i]);
-      end
-      check(section_points >= 3 && worst_section < 1e-9,
-            $sformatf("section f0 and Q within %.2e of the reference at six points", worst_section));
     end
 
     // test mode at Q=1: tones 3% apart around the analytic centre frequency

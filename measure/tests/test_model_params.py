@@ -15,11 +15,6 @@ from waves import MeasureError  # noqa: E402
 # the testmode bench's sweep, 200 points a decade from 100 Hz to 20 kHz
 SWEEP = np.logspace(2, np.log10(20e3), int(200 * np.log10(200)) + 1)
 
-# the held-section bench's sweep, 100 points a decade from 1 to 10 kHz, and its
-# sections at Ipd of 1, 2.5, 6 and 15 nA
-HELD_SWEEP = np.logspace(3, 4, 101)
-HELD = [(3400.0, 3.6), (3480.0, 2.05), (3520.0, 1.38), (3700.0, 0.85)]
-
 
 @pytest.mark.parametrize("f0, quality, gain", [(3677.0, 0.92, 1.34), (2500.0, 1.3, 0.6), (4100.0, 0.7, 2.0)])
 def test_fit_returns_a_known_response(f0, quality, gain):
@@ -127,7 +122,6 @@ def typical():
         "law": [(1e-10 * 10 ** (step / 10), 0.15 + 0.03 * step) for step in range(41)],
         "det_law": [(6e-10 * 10 ** (step / 5), 6.2e-10 * 10 ** (step / 5.3)) for step in range(16)],
         "compression": [(1.38e-9 * 10 ** (step / 2), 0.97 * 10 ** (-step / 8)) for step in range(6)],
-        "section": [(0.14877, 3369.87, 4.7486), (0.45, 3478.0, 2.05), (0.9, 3563.0, 1.02), (1.0, 3676.85, 0.92015)],
     }
 
 
@@ -136,7 +130,7 @@ def test_file_round_trip(tmp_path):
     back = read(tmp_path / "params.txt")
     assert back.pop("corner") == "tt"
     expected = typical()
-    for name in ("law", "det_law", "compression", "section"):
+    for name in ("law", "det_law", "compression"):
         assert np.array(back.pop(name)) == pytest.approx(np.array(expected[name]), rel=1e-8)
     for name, number in back.items():
         assert number == pytest.approx(expected[name], rel=1e-8), name
@@ -170,12 +164,6 @@ def test_refuses_the_garbled_test_input():
     (lambda text: text + "iq_floor 0.2\n", "repeats iq_floor"),
     (lambda text: text.replace("iq_floor 0.14877", "iq_floor 1.2"), "below 1"),
     (lambda text: text.replace("attack_s 0.0090188", "attack_s nan"), "attack_s"),
-    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("section")), "section has 0"),
-    (lambda text: text.replace("section 0.45 3478 2.05", "section 0.45 3478"), "not a parameter line"),
-    (lambda text: text.replace("section 0.45 ", "section 0.95 "), "section's ratio does not rise"),
-    (lambda text: text.replace("section 0.45 3478 2.05", "section 0.45 3478 -2.05"), "not three positive"),
-    (lambda text: text.replace("section 1 3676.85 0.92015", "section 1 3676.85 0.95"), "lacks the Q=1"),
-    (lambda text: text.replace("section 0.14877 3369.87 4.7486", "section 0.14877 3000 4.7486"), "lacks the maximum-Q"),
 ])
 def test_refuses_a_garbled_file(tmp_path, change, message):
     write(tmp_path / "params.txt", typical())
@@ -232,25 +220,11 @@ def test_compression_refuses_a_garbled_run(bad, message):
         model_params.compression_points(time, source, output, 2754.0, small_signal)
 
 
-def held_cap(ipd):
-    """The made-up detector table's capacitor voltage at an Ipd."""
-    return 0.16 + 0.033 * np.log(ipd / 0.6e-9)
-
-
 def block_runs(folder):
-    """Run folders as the five block decks write them, with known answers."""
-    testmode, law, detector, compression, section = (
-        folder / name for name in ("testmode", "agc_law", "detector", "compression", "section"))
-    for where in (testmode, law, detector, compression, section):
+    """Run folders as the four block decks write them, with known answers."""
+    testmode, law, detector, compression = (folder / name for name in ("testmode", "agc_law", "detector", "compression"))
+    for where in (testmode, law, detector, compression):
         where.mkdir()
-    holds = []
-    for run, (ipd, (f0, quality)) in enumerate(zip(model_params.SECTION_IPD, HELD), start=1):
-        output = 1.34 * ozgf(HELD_SWEEP, f0, quality)
-        data = np.column_stack([HELD_SWEEP, np.ones_like(HELD_SWEEP), np.zeros_like(HELD_SWEEP), output.real, output.imag])
-        np.savetxt(section / f"model_section_{run}.txt", data, header="frequency i(vin) i(vin) i(vout) i(vout)",
-                   comments="", fmt="%.12e")
-        holds.append(f"hold_{run} = {held_cap(ipd):.6f}")
-    (section / "model_section.txt").write_text("\n".join(holds) + "\n")
     for case, f0, quality in (("q1", 3677.0, 0.92), ("qmax", 3370.0, 4.75)):
         output = 1.34 * ozgf(SWEEP, f0, quality)
         data = np.column_stack([SWEEP, np.ones_like(SWEEP), np.zeros_like(SWEEP), output.real, output.imag])
@@ -261,17 +235,16 @@ def block_runs(folder):
                header="time v(decade) v(test) v(qmax) iq_a", comments="", fmt="%.12e")
     (detector / "detector.txt").write_text("det_gain = 1.083\ndet_floor_na = 0.604\nattack_ms = 9.02\nrelease_ms = 4.9\n")
     ipd = 0.6e-9 * 10 ** (np.arange(16) / 5)
-    np.savetxt(detector / "detector_dc.txt", np.column_stack([np.arange(16), ipd, ipd, ipd, held_cap(ipd)]),
+    np.savetxt(detector / "detector_dc.txt", np.column_stack([np.arange(16), ipd, ipd, ipd, 0.16 + 0.033 * np.log(ipd / 0.6e-9)]),
                header="v-sweep pin_a isum_a ipd_a cap_v", comments="", fmt="%.12e")
     frequency, top = model_params.centre_q1(testmode)
     np.savetxt(compression / "model_compression.txt", np.column_stack(staircase_tone(frequency, top)),
                header="time i(vin) i(vout)", comments="", fmt="%.12e")
-    return testmode, law, detector, compression, section
+    return testmode, law, detector, compression
 
 
 def test_build_from_block_runs(tmp_path):
     params = build(*block_runs(tmp_path), "tt")
-    assert params["section"][0][1:] == pytest.approx((params["f0_qmax_hz"], params["q_qmax"]))
     assert (params["f0_q1_hz"], params["q_q1"], params["gain"]) == pytest.approx((3677.0, 0.92, 1.34), rel=0.01)
     assert (params["f0_qmax_hz"], params["q_qmax"]) == pytest.approx((3370.0, 4.75), rel=0.01)
     assert params["cf_qmax_hz"] == pytest.approx(3370.0 * ideal_peak(4.75)[1], rel=1e-3)
@@ -286,14 +259,6 @@ def test_build_from_block_runs(tmp_path):
     assert linear == pytest.approx(100e-9 * top, rel=2e-3)
     assert factor == pytest.approx(squeeze(linear), rel=2e-3)
 
-    # held sections at IQ = 0.2 nA + Ipd/10 over IQ(Q=1) = 1.47 nA, between both test modes
-    expected = sorted([(0.22 / 1.47, 3370.0, 4.75), (1.0, 3677.0, 0.92)]
-                      + [((0.2e-9 + ipd / 10) / 1.47e-9, f0, quality)
-                         for ipd, (f0, quality) in zip(model_params.SECTION_IPD, HELD)])
-    assert len(params["section"]) == 6
-    for found, wanted in zip(params["section"], expected):
-        assert found == pytest.approx(wanted, rel=5e-3)
-
     table = model_params.cap_table(tmp_path / "detector")
     assert model_params.cap_voltage(6e-9, table) == pytest.approx(0.16 + 0.033 * np.log(10), abs=1e-6)
     with pytest.raises(MeasureError, match="outside the detector table"):
@@ -301,48 +266,19 @@ def test_build_from_block_runs(tmp_path):
 
 
 def test_build_fails_on_a_missing_run(tmp_path):
-    testmode, law, detector, compression, section = block_runs(tmp_path)
+    testmode, law, detector, compression = block_runs(tmp_path)
     (compression / "model_compression.txt").unlink()
     with pytest.raises(MeasureError, match="model_compression.txt is missing"):
-        build(testmode, law, detector, compression, section, "tt")
+        build(testmode, law, detector, compression, "tt")
     (tmp_path / "again").mkdir()
-    testmode, law, detector, compression, section = block_runs(tmp_path / "again")
+    block_runs(tmp_path / "again")
+    testmode, law, detector, compression = (tmp_path / "again" / name for name in ("testmode", "agc_law", "detector", "compression"))
     (detector / "detector.txt").write_text("det_gain = 1.083\nattack_ms = 9.02\nrelease_ms = 4.9\n")
     with pytest.raises(MeasureError, match="det_floor_na"):
-        build(testmode, law, detector, compression, section, "tt")
+        build(testmode, law, detector, compression, "tt")
     (testmode / "testmode_qmax.txt").unlink()
     with pytest.raises(MeasureError, match="testmode_qmax.txt is missing"):
-        build(testmode, law, detector, compression, section, "tt")
-
-
-@pytest.mark.parametrize("damage, message", [
-    (lambda section: (section / "model_section_3.txt").unlink(), "model_section_3.txt is missing"),
-    (lambda section: (section / "model_section.txt").write_text("hold_1 = 0.18\nhold_2 = 0.21\nhold_4 = 0.25\n"),
-     "hold_3"),
-    (lambda section: (section / "model_section.txt").write_text(
-        "hold_1 = 0.18\nhold_2 = 0.21\nhold_3 = 0.9\nhold_4 = 0.25\n"), "outside the detector table"),
-    (lambda section: (section / "model_section.txt").write_text(
-        "hold_1 = 0.18\nhold_2 = 0.21\nhold_3 = 0.21\nhold_4 = 0.25\n"), "within 1%"),
-])
-def test_build_fails_on_a_missing_or_garbled_section_run(tmp_path, damage, message):
-    testmode, law, detector, compression, section = block_runs(tmp_path)
-    damage(section)
-    with pytest.raises(MeasureError, match=message):
-        build(testmode, law, detector, compression, section, "tt")
-
-
-def test_law_ratio_and_held_ipd():
-    law = [(1e-9, 0.2), (1e-8, 0.8), (1e-7, 1.1)]
-    assert model_params.law_ratio(np.sqrt(1e-9 * 1e-8), law) == pytest.approx(0.5)
-    assert model_params.law_ratio(1e-10, law) == pytest.approx(0.2)
-    assert model_params.law_ratio(1e-6, law) == pytest.approx(1.1)
-    with pytest.raises(MeasureError, match="Ipd rising"):
-        model_params.law_ratio(2e-9, law[::-1])
-    table = (np.array([1e-9, 1e-8]), np.array([0.2, 0.3]))
-    assert model_params.ipd_at_cap(0.25, table) == pytest.approx(np.sqrt(1e-17))
-    assert model_params.hold_voltages(table, (1e-9, np.sqrt(1e-17))) == pytest.approx([0.2, 0.25])
-    with pytest.raises(MeasureError, match="outside the detector table"):
-        model_params.ipd_at_cap(0.35, table)
+        build(testmode, law, detector, compression, "tt")
 
 
 def test_capacitor_table_must_rise(tmp_path):

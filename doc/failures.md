@@ -459,3 +459,23 @@ compression at Q=1 reads 0.98 at a linear output of 1.37 nA, 0.67 at 13.8 nA,
 the corners. Attempt 3 was not run without attempt 2. With both, the model
 reads 1.2 to 2.1 dB low at 100 pA at every corner, and its Ipd reads lower
 than the transistors', which fits the low Q between the test modes.
+| 4 | f0 and Q against IQ from AC runs of the channel with the detector capacitor held at Ipd 1, 2.5, 6 and 15 nA (a bench probe), piecewise-linear in r between the test modes | 2.19, 2.78, 1.74 | no, reverted |
+
+Attempt 4 confirmed the low Q between the test modes (the held runs read 3 to
+8% more Q than the straight line) and helped 100 pA and 3 nA at every corner,
+but it raised the 100 nA level too, which then set the worst error at tt and
+ss_cold. The compression table stops at 316 nA peak at Q=1 (about 437 nA of
+linear output at tt), while the loop at 100 nA runs near 770 nA of linear
+output at Q 1.4, where the model holds the last factor (-12.7 dB) and the
+transistors keep compressing. A staircase with the detector held at Ipd 6 nA
+(Q 1.37) read -15.8 dB at 546 nA of linear output, and one at Q 2.05 read
+less compression than the Q=1 curve at 25 nA, though neither had settled in
+its two read cycles. So the compression depends on Q as well as level, and a
+table over both needs settled staircases at Q 2 to 4, several times the
+CPU that the sign-off can spare. A staircase up to 1 uA peak at Q=1 cost
+49 s against 27 s and failed its own settling test at its fourth level.
+
+The row therefore stays open at its best figure, attempt 3. Its cause is the
+filter's own compression (compression_q1, entry 21): the model's section
+equations assume a filter that is linear at fixed Q, and the present biquads
+are not. Once they are, the compression law drops out of the model.

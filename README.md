@@ -143,8 +143,11 @@ cycle, with the trapezoidal rule pre-warped so that each section resonates
 exactly at its w0. Four sections share one w0 and Q, three low-pass and the
 2P1Z with its zero at w0/10, and 1/Q and f0 move with IQ between the two
 test-mode fits. A tenth of the output, rectified with the splitter's floor,
-drives the detector's first-order law with its own attack and release, and
-the measured law from Ipd to IQ closes the loop, clamped at its ends. TEST,
+drives the detector, which follows its measured DC law with its own attack
+and release, and the measured law from Ipd to IQ closes the loop, clamped at
+its ends. The output carries the compression measured at Q=1, as a factor on
+the envelope of the linear output, because the present biquads are not
+linear at fixed Q (the compression_q1 row). TEST,
 QMAX and TPSEL act as they do on the pins. model/ronzgf_run.sv drives it with
 a tone and prints the settled gain, and model/ronzgf_tb.sv is its
 self-checking testbench (`make model-check`, part of `make test`).
@@ -157,7 +160,8 @@ model_params.txt in its run folder:
 |---|---|
 | f0, Q and overall gain at Q=1 and at maximum Q | benches/testmode.sp, test-mode AC, fitted to an ideal four-section response |
 | law from Ipd to IQ/IQ(Q=1), and the IQ floor | benches/agc_law.sp, a staircase of Ipd into the E-cell, OTA and Q control, read on a replica of the damping sink |
-| detector gain and floor, attack and release | benches/detector.sp, the detector splitter, integrator and E-cell at DC and for 10x steps |
+| detector DC law, gain and floor, attack and release | benches/detector.sp, the detector splitter, integrator and E-cell at DC and for 10x steps |
+| compression against the linear output's amplitude | benches/model_compression.sp, a test-mode staircase at Q=1 from 1 to 316 nA peak |
 
 The same bench then runs the model and the transistor channel (with the 2P1Z
 extracted) at 100 pA, 3 nA and 100 nA rms, at the maximum-Q test-mode centre

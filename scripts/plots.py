@@ -77,12 +77,12 @@ def pyplot():
 def figure(plt, title, source, rows=1):
     fig, axes = plt.subplots(rows, 1, figsize=SIZE_INCHES, dpi=DPI, sharex=True, squeeze=False)
     fig.suptitle(title, y=0.985)
-    fig.text(0.5, 0.925, source, ha="center", fontsize=8, color="0.3")
+    fig.text(0.5, 0.925, source, ha="center", va="top" if "\n" in source else "baseline", fontsize=8, color="0.3")
     return fig, [row[0] for row in axes]
 
 
 def save(plt, fig, out, bottom=0.0):
-    fig.tight_layout(rect=(0, bottom, 1, 0.925))
+    fig.tight_layout(rect=(0, bottom, 1, 0.925 if fig.texts[0].get_text().count("\n") == 0 else 0.87))
     fig.savefig(out, dpi=DPI, metadata={"Software": None})
     plt.close(fig)
 
@@ -113,7 +113,7 @@ def draw_level(args):
         raise PlotError(f"{args.thd} has the cases {', '.join(sorted(unknown))}, not q1 or qmax")
     source = f"THD and gain: {EXTRACTED}, {args.thd_run}"
     if model is not None:
-        source = f"gain: model, parameters of {args.run}; " + source
+        source = f"gain: model, parameters of {args.run}\n" + source
     plt = pyplot()
     fig, (gain_axis,) = figure(plt, "Gain and THD against input level, AGC closed", source)
     thd_axis = gain_axis.twinx()

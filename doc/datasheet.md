@@ -178,26 +178,46 @@ the THD curve were the same there, and mismatch raises the THD by up to about
 
 ## Typical curves
 
-All curves are at tt, 1.8 V and 27 C.
+All curves are at tt, 1.8 V and 27 C. The model's curves use the parameters
+that the model bench fitted from its block simulations at tt on commit
+60b600f (`signoff sim signoff/ronzgf.toml model --corner tt`), where the
+model's gain lay within 1.89 dB of the transistors' at 100 pA, 3 nA and
+100 nA.
 
 ![Gain and THD against level](level.png)
 
-Gain and THD of the closed loop on transistors against the input level, from
-`make sweep-thd` at tt on commit e7a6770. The two tones are the test-mode
-centre frequencies. The THD is already 2% at 100 pA and rises steadily with
-level, with no sharp knee.
+Gain and THD of the closed loop against the input level. The line is the
+model's settled gain at the maximum-Q centre frequency from `make sweeps`, and
+the points are transistor runs from `make sweep-thd` at tt on commit e7a6770
+at both test-mode centre frequencies. The THD is already 2% at 100 pA and
+rises steadily with level, with no sharp knee. The model carries no
+distortion terms, so THD comes from the transistors alone.
+
+![Closed-loop response at three levels](response.png)
+
+The model's closed-loop response at 50 pA, 3 nA and 100 nA, each frequency a
+settled run at that level (`make sweeps`). The AGC flattens the peak as the
+level rises, from 43 dB at 50 pA to about -1 dB at 100 nA.
+
+![AGC steps](step.png)
+
+The model's gain and Ipd through 40 dB steps up and down, 60 ms a level
+(`make sweeps`). The detector attacks with 9.0 ms and releases with 4.9 ms
+(detector bench at tt). The model's gain comes within 1 dB of its final
+value 5.2 to 5.5 ms after a step up and 12.3 to 12.9 ms after a step down. The transistor figures for the same steps are the agc_settle and
+agc_overshoot rows.
 
 ![Supply rejection](psr.png)
 
 Supply rejection in test mode at maximum Q on nominal transistors, from the psr
-bench at tt on commit e7a6770 (`signoff sim signoff/ronzgf.toml psr --corner tt
+bench at tt on commit a03ca0c (`signoff sim signoff/ronzgf.toml psr --corner tt
 --samples 0`). The upper curve is the output that a 10 pA input tone gives, so
 the supply tone refers to less than 10 pA wherever it lies below it.
 
 ![Input noise](noise.png)
 
 Input-referred noise density in test mode at maximum Q, estimated by .noise,
-from the noise bench at tt on commit e7a6770 (`signoff sim signoff/ronzgf.toml
+from the noise bench at tt on commit a03ca0c (`signoff sim signoff/ronzgf.toml
 noise --corner tt`).
 
 ## Tester procedure
@@ -305,8 +325,8 @@ names the run that made it.
 | Target | Makes | Run used here |
 |---|---|---|
 | `make sweep-thd` | build/sweeps/thd.csv: THD and gain on transistors at 100 pA, 3 nA, 100 nA, 200 nA peak and 1 uA, both test-mode centre frequencies | tt, commit e7a6770, 12.6 CPU-minutes |
-| `make sweeps PARAMS=FILE` | build/sweeps/agc_curve.csv, response.csv and step.csv from the real-number model | not run yet |
-| `make plots` | the PNGs of this document from those files and from the psr and noise run folders | the transistor plots only, drawn one by one with scripts/plots.py |
+| `make sweeps PARAMS=FILE` | build/sweeps/agc_curve.csv, response.csv and step.csv from the real-number model | parameters of the model bench at tt on commit 60b600f, 117 model runs, 2.9 CPU-minutes |
+| `make plots` | the PNGs of this document from those files and from the psr and noise run folders | model sweeps of commit 60b600f, THD sweep of commit e7a6770, psr and noise at tt on commit a03ca0c |
 | `make datasheet` | the generated tables of this document from a sign-off run's values file | clean-clone CI run of commit f24a6ce, sweep of commit e7a6770 |
 
 `make plots` needs RUN and MODEL_RUN, the names of the runs that made its

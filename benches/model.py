@@ -2,10 +2,11 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from command_decks import deck, environment, finish, start
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "measure"))
@@ -18,49 +19,6 @@ BLOCKS = {"testmode": "testmode.sp", "agc_law": "agc_law.sp", "detector": "detec
 WRITES = {"testmode": ["testmode_q1.txt", "testmode_qmax.txt"], "agc_law": ["agc_law.txt"],
           "detector": ["detector.txt", "detector_dc.txt"]}
 MODEL_SOURCES = ["model/ronzgf.sv", "model/ronzgf_run.sv"]
-
-# the simulator settings that signoff gives its own deck benches
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
-
-
-def deck(header, netlist, bench, params=""):
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-
-    # The corner's header goes last, so that its vdd overrides the deck's default.
-    return "\n".join([lines[0], f".include {netlist}", *body, f".include {header}", params, ".end", ""])
-
-
-def start(where, text):
-    where.mkdir(exist_ok=True)
-    (where / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    (where / "run.sp").write_text(text)
-    log = open(where / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT), log
-
-
-def finish(runs, writes):
-    """Waits for every run and names each one that failed or left a file unwritten."""
-    failed = []
-    for name, (process, log) in runs.items():
-        code = process.wait()
-        log.close()
-        where = Path(log.name).parent
-        text = (where / "run.log").read_text(errors="replace")
-        errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-        absent = [file for file in writes[name] if not (where / file).is_file()]
-        if code != 0 or errors or absent:
-            reason = errors[0] if errors else f"no {absent[0]}" if absent else "no error line"
-            failed.append(f"{name}: exit {code}, {reason}")
-    if failed:
-        raise MeasureError("; ".join(failed))
-
 
 def run_model(folder, params, frequency):
     """The model's figures at each level, from one compiled run driver."""
@@ -83,15 +41,20 @@ def run_model(folder, params, frequency):
     return found
 
 
+def simulate(runs, writes):
+    failed = finish(runs, writes)
+    if failed:
+        raise MeasureError("; ".join(failed))
+
+
 def figures(folder, corner, header, netlist):
-    runs = {name: start(folder / name, deck(header, netlist, bench)) for name, bench in BLOCKS.items()}
-    finish(runs, WRITES)
+    runs = {name: start(ROOT, folder / name, deck(ROOT, bench, header, netlist)) for name, bench in BLOCKS.items()}
+    simulate(runs, WRITES)
 
     # Compression at Q=1 needs the Q=1 centre from the test-mode run, so it runs alone after the blocks.
     frequency = model_params.centre_q1(folder / "testmode")[0]
-    runs = {"compression": start(folder / "compression",
-                                 deck(header, netlist, "model_compression.sp", f".param fc={frequency:.9g}"))}
-    finish(runs, {"compression": ["model_compression.txt"]})
+    text = deck(ROOT, "model_compression.sp", header, netlist, [f".param fc={frequency:.9g}"])
+    simulate({"compression": start(ROOT, folder / "compression", text)}, {"compression": ["model_compression.txt"]})
 
     params = model_params.build(folder / "testmode", folder / "agc_law", folder / "detector", folder / "compression",
                                 corner)
@@ -106,10 +69,10 @@ def figures(folder, corner, header, netlist):
     for level, current in LEVELS.items():
         ipd = min(max(model[level]["ipd"], table[0][0]), table[0][-1])
         start_v = model_params.cap_voltage(ipd, table)
-        text = deck(header, netlist, "model_channel.sp",
-                    f".param fc={frequency:.9g} amp={current * math.sqrt(2):.9g} vcap={start_v:.6f}")
-        runs[level] = start(folder / f"channel_{level}", text)
-    finish(runs, {level: ["model_channel.txt"] for level in LEVELS})
+        text = deck(ROOT, "model_channel.sp", header, netlist,
+                    [f".param fc={frequency:.9g} amp={current * math.sqrt(2):.9g} vcap={start_v:.6f}"])
+        runs[level] = start(ROOT, folder / f"channel_{level}", text)
+    simulate(runs, {level: ["model_channel.txt"] for level in LEVELS})
 
     transistor, found = {}, {}
     for level in LEVELS:
@@ -135,11 +98,8 @@ def figures(folder, corner, header, netlist):
 
 
 def main():
-    try:
-        folder, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        sys.exit(f"Error: {missing} is not set, so this runs only under signoff")
+    root, folder, header, netlist = environment()
+    corner = os.environ.get("SIGNOFF_CORNER") or sys.exit("Error: SIGNOFF_CORNER is not set, so this runs only under signoff")
     try:
         emit(figures(folder, corner, header, netlist))
     except MeasureError as error:

@@ -100,10 +100,11 @@ def test_bench_needs_signoff():
 
 def test_bench_deck_puts_the_corner_last(monkeypatch):
     monkeypatch.chdir(ROOT)
+    monkeypatch.syspath_prepend(str(ROOT / "benches"))
     spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    text = bench.deck("HEADER.spice", "CELLS.spice", "model_channel.sp", ".param fc=3341.69")
+    text = bench.deck(ROOT, "model_channel.sp", "HEADER.spice", "CELLS.spice", [".param fc=3341.69"])
     lines = text.splitlines()
     assert lines[0].startswith("* ronzgf") and lines[1] == ".include CELLS.spice"
     assert lines[-3:] == [".include HEADER.spice", ".param fc=3341.69", ".end"]

@@ -306,7 +306,7 @@ that failed is on the pending list, which `make test` prints.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top cell `ronzgf` that wires them |
-| benches/ | one plain ngspice deck a bench; the channel decks share benches/harness.inc and the centre-frequency searches, and agc_step is a command bench that runs its two step pairs side by side |
+| benches/ | one plain ngspice deck a bench; the channel decks share benches/harness.inc (with its detector start source) and the centre-frequency searches, and agc_step, model and the THD sweep are command benches that build and run their decks through benches/command_decks.py |
 | model/ | the real-number SystemVerilog model, its run driver and its testbench |
 | layout/ | the Magic script of the 2P1Z biquad, its PNG renderer and the inner-node table |
 | measure/ | the Python measurements (peak gain, Q10, THD, settling) and their tests |

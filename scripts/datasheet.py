@@ -53,6 +53,7 @@ PARAMETERS = {
     "q10_qmax": "Q10 at maximum Q",
     "q10_q1": "Q10 at Q=1",
     "compression_q1": "Gain compression at Q=1",
+    "detector_gain": "Detector DC gain, detector block",
 }
 
 

@@ -356,6 +356,11 @@ value at ff_hot while passing the 0.1 dB drift test. The other closed-loop
 benches keep that settle, and the same search with a 10 ms first step is the
 next thing to try on them.
 
+With attempts 9 and 11, the model bench and the detector fault added, the
+clean-clone `bash .ci/run` of commit f20f3dc measured 131.0 CPU-minutes for
+the sign-off and 18.8 minutes of wall time on 8 cores (128.7 and 18.7 for
+commit 263bb11 just before it, with the same figures).
+
 ## Selectivity
 
 **29. Q10 at maximum Q half the OZGF's** (q10_qmax and q10_q1, open after
@@ -475,7 +480,8 @@ table over both needs settled staircases at Q 2 to 4, several times the
 CPU that the sign-off can spare. A staircase up to 1 uA peak at Q=1 cost
 49 s against 27 s and failed its own settling test at its fourth level.
 
-The row therefore stays open at its best figure, attempt 3. Its cause is the
+The row therefore stays open at its best figure, attempt 3, which the
+clean-clone CI of commit f20f3dc read as 1.89, 2.52 and 2.47 dB. Its cause is the
 filter's own compression (compression_q1, entry 21): the model's section
 equations assume a filter that is linear at fixed Q, and the present biquads
 are not. Once they are, the compression law drops out of the model.

@@ -3,9 +3,8 @@
 // Real-number model of the ronzgf channel. Four biquad sections share one w0
 // and Q, three low-pass and one two-pole, one-zero, and the output is their
 // linear response times the compression measured at Q=1 for its amplitude.
-// A tenth of the output
-// feeds a detector whose current Ipd follows the detector's measured DC law
-// and sets Q through the closed-loop law.
+// A tenth of the output feeds a detector whose current Ipd follows the
+// detector's measured DC law and sets Q through the closed-loop law.
 // load() reads the parameters fitted to the transistors at one corner, and
 // start() sets the model stepping on its own fixed time step.
 module ronzgf_model (

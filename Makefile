@@ -141,6 +141,8 @@ THD_RUN ?=
 VALUES ?= build/signoff/ronzgf/spec/values.csv
 PSR_DIR ?= build/signoff/ronzgf.sim.psr/spec/psr/tt
 NOISE_DIR ?= build/signoff/ronzgf.sim.noise/spec/noise/tt
+STEP_DIR ?=
+STEP_RUN ?=
 PLOT_PYTHON ?= $(PYTHON)
 
 .PHONY: sweep-thd plots datasheet
@@ -163,7 +165,8 @@ plots:
 	$(PLOT_PYTHON) scripts/plots.py response --csv $(SWEEPS)/response.csv --run "$(MODEL_RUN)" --out doc/response.png
 	$(PLOT_PYTHON) scripts/plots.py level --agc $(SWEEPS)/agc_curve.csv --thd $(SWEEPS)/thd.csv \
 	  --run "$(MODEL_RUN)" --thd-run "$(or $(THD_RUN),$(RUN))" --out doc/level.png
-	$(PLOT_PYTHON) scripts/plots.py step --csv $(SWEEPS)/step.csv --run "$(MODEL_RUN)" --out doc/step.png
+	$(PLOT_PYTHON) scripts/plots.py step --csv $(SWEEPS)/step.csv --run "$(MODEL_RUN)" --out doc/step.png \
+	  $(if $(STEP_DIR),--transistors $(STEP_DIR) --transistor-run "$(or $(STEP_RUN),$(RUN))")
 	$(PLOT_PYTHON) scripts/plots.py psr --folder $(PSR_DIR) --run "$(RUN)" --out doc/psr.png
 	$(PLOT_PYTHON) scripts/plots.py noise --folder $(NOISE_DIR) --run "$(RUN)" --out doc/noise.png
 

@@ -12,12 +12,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 
 from noise import VOLTS_PER_AMP, band_power  # noqa: E402
 from response import at, band, peak  # noqa: E402
-from waves import MeasureError, read_table  # noqa: E402
+from tone import cycle_gains  # noqa: E402
+from waves import MeasureError, read_table, read_values, value  # noqa: E402
 
 EXTRACTED = "transistors, 2P1Z extracted"
 SIZE_INCHES, DPI = (6.4, 4.2), 100
 TEST_TONE_A = 10e-12
 SUPPLY_TONE = "10 mV rms"
+
+# agc_step's pairs, the time of their first step, and the model sweep's
+PAIRS = {"pair1": "50pA_5nA", "pair2": "1nA_100nA"}
+BENCH_STEP_S, MODEL_STEP_S = 30e-3, 60e-3
 
 
 class PlotError(Exception):
@@ -142,10 +147,34 @@ def draw_level(args):
     save(plt, fig, args.out, bottom=0.1)
 
 
+def bench_steps(folder):
+    """Per-cycle gain of each agc_step pair, from 5 ms on, on the model's time axis."""
+    found = {}
+    for pair, name in PAIRS.items():
+        where = Path(folder) / pair
+        try:
+            frequency = value(read_values("cf.txt", where), "cf_qmax_hz", "cf.txt")
+            table = read_table("agc_step.txt", where)
+        except MeasureError as error:
+            raise PlotError(str(error)) from None
+        time = table.scale
+        cycles = int((time[-1] - 5e-3) * frequency) - 1
+        if cycles < 100:
+            raise PlotError(f"{where}/agc_step.txt holds only {cycles} cycles after 5 ms")
+        starts = 5e-3 + np.arange(cycles) / frequency
+        gains = cycle_gains(time, table["i(vin)"], table["i(vout)"], frequency, 5e-3, cycles)
+        found[name] = (starts + 0.5 / frequency + MODEL_STEP_S - BENCH_STEP_S, gains)
+    return found
+
+
 def draw_step(args):
     data = read_csv(args.csv, ["time_s", "level_a", "gain_db", "ipd_a"], ["pair"])
+    bench = bench_steps(args.transistors) if args.transistors else {}
+    source = f"model, parameters of {args.run}"
+    if bench:
+        source += f"\ndashed: {EXTRACTED}, agc_step bench, {args.transistor_run}"
     plt = pyplot()
-    fig, (gain_axis, detector_axis) = figure(plt, "AGC response to 40 dB input steps", f"model, parameters of {args.run}", rows=2)
+    fig, (gain_axis, detector_axis) = figure(plt, "AGC response to 40 dB input steps", source, rows=2)
     for pair in dict.fromkeys(data["pair"]):
         chosen = np.array([one == pair for one in data["pair"]])
         if np.count_nonzero(chosen) < 2:
@@ -154,8 +183,10 @@ def draw_step(args):
         time = 1e3 * data["time_s"][chosen][order]
         levels = data["level_a"][chosen][order]
         label = f"{level_label(levels.min())} and {level_label(levels.max())} rms"
-        gain_axis.plot(time, data["gain_db"][chosen][order], label=label)
+        line, = gain_axis.plot(time, data["gain_db"][chosen][order], label=label)
         detector_axis.semilogy(time, data["ipd_a"][chosen][order], label=label)
+        if pair in bench:
+            gain_axis.plot(1e3 * bench[pair][0], bench[pair][1], "--", color=line.get_color(), linewidth=1)
     gain_axis.set_ylabel("Gain (dB)")
     detector_axis.set_ylabel("Ipd (A)")
     detector_axis.set_xlabel("Time (ms)")
@@ -224,6 +255,9 @@ def main(argv=None):
             command.add_argument(f"--{one}", required=True)
         command.add_argument("--run", required=True, help="the run that made the input, named in the plot")
         command.add_argument("--out", required=True)
+    command = commands.choices["step"]
+    command.add_argument("--transistors", help="an agc_step run folder with pair1 and pair2, drawn dashed")
+    command.add_argument("--transistor-run", help="the run that made that folder")
     command = commands.add_parser("level")
     command.add_argument("--thd", required=True, help="thd.csv of the transistor distortion sweep")
     command.add_argument("--thd-run", required=True, help="the run of that sweep")
@@ -235,6 +269,8 @@ def main(argv=None):
     try:
         if args.plot == "level" and bool(args.agc) != bool(args.run):
             raise PlotError("--agc and --run go together")
+        if args.plot == "step" and bool(args.transistors) != bool(args.transistor_run):
+            raise PlotError("--transistors and --transistor-run go together")
         if not all(str(getattr(args, name) or "x").strip() for name in ("run", "thd_run") if hasattr(args, name)):
             raise PlotError("a run needs a name")
         draw[args.plot](args)

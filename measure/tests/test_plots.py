@@ -48,3 +48,29 @@ def test_level_labels():
     assert plots.level_label(50e-12) == "50 pA"
     assert plots.level_label(3e-9) == "3 nA"
     assert plots.level_label(1e-6) == "1 uA"
+
+
+def write_pair(folder, name, gain_db, frequency=3300.0, stop=0.15):
+    where = folder / name
+    where.mkdir(parents=True)
+    (where / "cf.txt").write_text(f"cf_qmax_hz = {frequency}\n")
+    time = np.linspace(0, stop, int(stop * frequency * 40) + 1)
+    source = 1e-9 * np.sin(2 * np.pi * frequency * time)
+    rows = np.column_stack([time, source, 10 ** (gain_db / 20) * source])
+    np.savetxt(where / "agc_step.txt", rows, header="time i(vin) i(vout)", comments="", fmt="%.12e")
+
+
+def test_bench_steps_reads_each_pair_on_the_model_time_axis(tmp_path):
+    write_pair(tmp_path, "pair1", 40.0)
+    write_pair(tmp_path, "pair2", 20.0)
+    found = plots.bench_steps(tmp_path)
+    assert set(found) == {"50pA_5nA", "1nA_100nA"}
+    time, gains = found["50pA_5nA"]
+    assert np.allclose(gains, 40.0, atol=0.01) and np.allclose(found["1nA_100nA"][1], 20.0, atol=0.01)
+    assert time[0] == pytest.approx(5e-3 + 0.5 / 3300.0 + 30e-3)
+
+
+def test_bench_steps_needs_both_pairs(tmp_path):
+    write_pair(tmp_path, "pair1", 40.0)
+    with pytest.raises(PlotError, match="pair2"):
+        plots.bench_steps(tmp_path)

@@ -209,8 +209,12 @@ The model's gain and Ipd through 40 dB steps up and down, 60 ms a level
 (`make sweeps`). The detector attacks with 9.0 ms and releases with 4.9 ms
 (detector bench at tt on commit 75a002c). The model's gain comes within 1 dB
 of its final value 5.2 to 5.5 ms after a step up and 12.3 to 12.9 ms after a
-step down. The transistor figures for the same steps are the agc_settle and
-agc_overshoot rows.
+step down. The dashed lines are the transistors' gain, cycle by cycle, in
+the agc_step bench of the clean-clone CI run of commit f20f3dc at tt, drawn
+30 ms later so that its steps (at 30 and 90 ms) line up with the model's.
+The transistors sit 1 to 2 dB above the model at the quiet levels and up to
+2 dB below it at 100 nA, as in the model_gain row, and settle on the same
+time scale (the agc_settle row reads 10.5 ms at tt).
 
 ![Supply rejection](psr.png)
 
@@ -331,7 +335,7 @@ names the run that made it.
 |---|---|---|
 | `make sweep-thd` | build/sweeps/thd.csv: THD and gain on transistors at 100 pA, 3 nA, 100 nA, 200 nA peak and 1 uA, both test-mode centre frequencies | tt, commit e7a6770, 12.6 CPU-minutes |
 | `make sweeps PARAMS=FILE` | build/sweeps/agc_curve.csv, response.csv and step.csv from the real-number model | parameters of the model bench at tt on commit 60b600f, 117 model runs, 2.9 CPU-minutes |
-| `make plots` | the PNGs of this document from those files and from the psr and noise run folders | model sweeps of commit 60b600f, THD sweep of commit e7a6770, psr and noise at tt on commit a03ca0c |
+| `make plots` | the PNGs of this document from those files and from the psr and noise run folders | model sweeps of commit 60b600f, THD sweep of commit e7a6770, psr and noise at tt on commit a03ca0c, agc_step of the clean-clone CI run of commit f20f3dc (`STEP_DIR`) |
 | `make datasheet` | the generated tables of this document from a sign-off run's values file | clean-clone CI run of commit f20f3dc, sweep of commit e7a6770 |
 
 `make plots` needs RUN and MODEL_RUN, the names of the runs that made its

@@ -343,6 +343,8 @@ inputs, and a Python with matplotlib in PLOT_PYTHON. SWEEPS names the folder of
 the sweeps' CSV files, THD_RUN the run of the THD sweep when it differs from
 RUN, and PSR_DIR and NOISE_DIR the run folders of `signoff sim
 signoff/ronzgf.toml psr --corner tt --samples 0` and of the same command for the
-noise bench. `make datasheet` needs RUN and VALUES (a sign-off's
+noise bench. STEP_DIR, when given, is an agc_step run folder (with its
+pair1 and pair2) whose gain is drawn beside the model's steps, and STEP_RUN
+names it. `make datasheet` needs RUN and VALUES (a sign-off's
 spec/values.csv), and with THD_RUN it also restates the dynamic range from
 SWEEPS/thd.csv.

@@ -465,6 +465,7 @@ the corners. Attempt 3 was not run without attempt 2. With both, the model
 reads 1.2 to 2.1 dB low at 100 pA at every corner, and its Ipd reads lower
 than the transistors', which fits the low Q between the test modes.
 | 4 | f0 and Q against IQ from AC runs of the channel with the detector capacitor held at Ipd 1, 2.5, 6 and 15 nA (a bench probe), piecewise-linear in r between the test modes | 2.19, 2.78, 1.74 | no, reverted |
+| 5 | attempt 4 with the compression staircase up to 1 uA peak | 1.86 at tt, ss_cold failed its staircase's settling test, ff_hot not run | no |
 
 Attempt 4 confirmed the low Q between the test modes (the held runs read 3 to
 8% more Q than the straight line) and helped 100 pA and 3 nA at every corner,
@@ -479,6 +480,17 @@ its two read cycles. So the compression depends on Q as well as level, and a
 table over both needs settled staircases at Q 2 to 4, several times the
 CPU that the sign-off can spare. A staircase up to 1 uA peak at Q=1 cost
 49 s against 27 s and failed its own settling test at its fourth level.
+
+Attempt 5 put attempt 4 back with the compression staircase reaching 1 uA
+peak (seven levels, six cycles each). At tt it read 1.86 dB (38.87 / 39.89,
+18.75 / 18.69 and -1.06 / -2.92 dB), with the top factor at -15.2 dB, and the
+bench took 4.1 CPU-minutes against 2.4. At ss_cold the staircase failed its
+own settling test: the 1 uA level moved 0.30 dB between its read cycles, and
+with eight cycles a level the 316 nA level moved 0.29 dB. Its cycle gains
+there wander by 0.3 to 0.6 dB (-9.78 to -10.56 dB at 316 nA and -11.95 to
+-12.98 dB at 1 uA after the first cycle), so the test-mode filter at ss_cold
+has no settled gain to read above about 300 nA peak. Attempt 5 was dropped,
+and the settling test was left as it is.
 
 The row therefore stays open at its best figure, attempt 3, which the
 clean-clone CI of commit f20f3dc read as 1.89, 2.52 and 2.47 dB. Its cause is the

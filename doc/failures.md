@@ -456,6 +456,8 @@ to 120 s a corner with the same settling test.
 | 1 | the model as first written | 7.79, 8.09, 4.04 | replaced |
 | 2 | the detector follows its measured DC law (Ipd against the splitter law's sum, log-log, ends held) in place of one gain at 5 nA | 8.19 at tt (40.15 / 39.93, 21.71 / 18.69 and 5.27 / -2.92 dB), others not run | kept under attempt 3 |
 | 3 | the output carries the compression measured at Q=1 (benches/model_compression.sp, a test-mode staircase from 1 to 316 nA peak, factor against the linear output's envelope) | 1.90, 2.52, 2.47 | yes |
+| 4 | f0 and Q against IQ from AC runs of the channel with the detector capacitor held at Ipd 1, 2.5, 6 and 15 nA (a bench probe), piecewise-linear in r between the test modes | 2.19, 2.78, 1.74 | no, reverted |
+| 5 | attempt 4 with the compression staircase up to 1 uA peak | 1.86 at tt, ss_cold failed its staircase's settling test, ff_hot not run | no |
 
 The detector law alone made 100 nA worse, because the linear model's output
 kept rising and the lower gain at high sums pulled Ipd down further. The
@@ -464,8 +466,6 @@ compression at Q=1 reads 0.98 at a linear output of 1.37 nA, 0.67 at 13.8 nA,
 the corners. Attempt 3 was not run without attempt 2. With both, the model
 reads 1.2 to 2.1 dB low at 100 pA at every corner, and its Ipd reads lower
 than the transistors', which fits the low Q between the test modes.
-| 4 | f0 and Q against IQ from AC runs of the channel with the detector capacitor held at Ipd 1, 2.5, 6 and 15 nA (a bench probe), piecewise-linear in r between the test modes | 2.19, 2.78, 1.74 | no, reverted |
-| 5 | attempt 4 with the compression staircase up to 1 uA peak | 1.86 at tt, ss_cold failed its staircase's settling test, ff_hot not run | no |
 
 Attempt 4 confirmed the low Q between the test modes (the held runs read 3 to
 8% more Q than the straight line) and helped 100 pA and 3 nA at every corner,

@@ -359,7 +359,8 @@ next thing to try on them.
 With attempts 9 and 11, the model bench and the detector fault added, the
 clean-clone `bash .ci/run` of commit f20f3dc measured 131.0 CPU-minutes for
 the sign-off and 18.8 minutes of wall time on 8 cores (128.7 and 18.7 for
-commit 263bb11 just before it, with the same figures).
+commit 263bb11 just before it, and 132.9 and 18.8 for commit 96c582a after
+it, all with the same figures).
 
 ## Selectivity
 

@@ -9,7 +9,6 @@
 .csparam start={vcap}
 
 Btone 0 innorton I={amp}*min(time/20u,1)*sin(2*pi*{fc}*time)
-.ic v(x1.xlpf.cap)={vcap}
 
 .control
 * The tone starts at full level from a searched detector capacitor voltage, as
@@ -44,8 +43,7 @@ set measured = 0
 set slope = 0
 foreach run 1 2 3 4 5 6
   if $settled = 0
-    alterparam vcap=$guess
-    reset
+    alter vpre dc=$guess
     if $measure = 0
       tran $grid $probestop 0 $limit
       linearize v(x1.xlpf.cap)

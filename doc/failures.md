@@ -344,6 +344,7 @@ these was tried on the nominal tt run and dropped:
 | 10 | channel and testmux the same way, each new start set with `.ic` and a reset | dropped: channel at tt 103 to 76 s, testmux at tt 67.9 to 73.5 s, because every reset reloads the kit's models (about 3.4 s) |
 | 11 | a start source in the harness (Bpre holds the capacitor during the operating point only) set with `alter`, no reset a start; channel's second and third cases start from the first's settled start, testmux searches at TPSEL=00 and then steps | kept: channel 103, 95 and 132 s to 53, 50 and 49 s, testmux 68, 66 and 89 s to 53, 55 and 54 s at tt, ss_cold and ff_hot, gains within 0.05 dB (lower, more settled), tp01 within 0.02 points; thd and agc_gain took the same start, with THD unchanged at tt over its five samples |
 | 12 | testmux read the detector current from a save made before the resets | caught: a reset drops saves of device parameters, so Ipd came back as one value and tp01 read 3.15% instead of 5.72%; the save now follows the last reset, and the measure fails on a flat current |
+| 13 | the model bench's transistor levels take the harness's start source in place of .ic and a reset a probe | kept: the bench at tt 2.5 CPU-minutes as before under load, transistor gains within 0.01 dB (tt -2.926 against -2.928 dB at 100 nA, ss_cold -3.761 against -3.767) |
 
 The shared harness and the two agc_step pairs run side by side cut wall time
 but not CPU. With attempt 7 an estimate from single runs, timed while other

@@ -80,9 +80,9 @@ extracted from its layout. Each figure names the run that gave it.
 | IZ | Io/10, a 0.8/10 charging device against 3.3/4 | device ratio |
 | CF at Q=1 | 2.75 kHz | testmode bench on commit 55b6d4c, cf_q1_khz |
 | Qmax | test-mode peak 56.8 dB at 3.34 kHz, IQ floor about 0.2 nA | testmode bench on commit 55b6d4c, peak_qmax_db |
-| Qmin | closed-loop gain -0.86 dB at 100 nA | agc_gain bench in the CI run of commit f20f3dc, gain_100na_db |
+| Qmin | closed-loop gain -0.86 dB at 100 nA | agc_gain bench in the CI run of commit 5d1b2de, gain_100na_db |
 | Q10 | 0.80 at Q=1 and 2.49 at maximum Q, against 0.92 and 5.6 for an OZGF | testmode bench on commit 55b6d4c |
-| Gain at Q=1, 200 nA peak | 11.4 dB under its 2 nA value, THD 3.1% | compression bench in the CI run of commit f20f3dc |
+| Gain at Q=1, 200 nA peak | 11.4 dB under its 2 nA value, THD 3.1% | compression bench in the CI run of commit 5d1b2de |
 | Detector pole | 32.5 Hz releasing (4.90 ms), 17.6 Hz attacking (9.02 ms), for 10x steps from 1 nA at the splitter's input | detector bench on commit 75a002c |
 | Detector gain and floor | Ipd 1.083 times the rectified sum at 5 nA, floor 0.604 nA with no input | detector bench on commit 75a002c |
 | C_LPF | 14.5 pF MIM, I_LPF about 0.12 nA | ronzgf_agc_lpf |
@@ -217,7 +217,7 @@ multiple of the state current, which the cells do not have yet.
 ## Results
 
 Every row of signoff/ronzgf.toml, from the `signoff run signoff/ronzgf.toml`
-inside one `bash .ci/run` on a clean clone of commit f20f3dc, whose verdict
+inside one `bash .ci/run` on a clean clone of commit 5d1b2de, whose verdict
 was SIGNOFF OPEN with 18 of 24 rows met. Every block is simulated from its
 schematic, with estimated wire loads, except the 2P1Z biquad, which is the C
 extraction of its layout in every bench. A range is the spread over the
@@ -233,7 +233,7 @@ signoff/pending with their reasons.
 | psr, 20 samples | at most 10 pA | 0.72 to 5.41 | 0.67 to 5.21 | 0.74 to 4.90 | met |
 | agc_settle | at most 20 ms | 10.5 | 11.7 | 11.7 | met |
 | power, 1 nA input | at most 1.2 uW | 0.576 | | | met |
-| model_gain, model against transistors | at most 2 dB | 1.89 | 2.52 | 2.47 | pending |
+| model_gain, model against transistors | at most 2 dB | 1.89 | 2.51 | 2.47 | pending |
 | function_tt, 3 nA | 10 to 50 dB | 18.5 | | | met |
 | function, 3 nA | 10 to 50 dB | 18.5 | 17.8 | 21.2 | met |
 | agc_overshoot | at most 2 dB | 0.02 | 0.03 | 0.04 | met |
@@ -260,14 +260,14 @@ transistors with the 2P1Z extracted, dB):
 |---|---|---|---|
 | 100 pA | 38.51 / 39.87 | 38.03 / 39.20 | 38.53 / 40.59 |
 | 3 nA | 18.17 / 18.69 | 17.82 / 17.92 | 18.83 / 21.31 |
-| 100 nA | -1.04 / -2.93 | -1.25 / -3.77 | -0.96 / -0.06 |
+| 100 nA | -1.04 / -2.93 | -1.25 / -3.76 | -0.96 / -0.07 |
 
 In the same run both planted circuit faults were caught, the bias fault by
 cf_q1 and the detector sink fault by detector_gain, and
 signoff/ronzgf_biquad_2p1z.toml ended in SIGNOFF PASS: DRC and LVS clean, the
 biquad's own band-pass centre frequency within 2.8 to 4.8 kHz at every
 corner, and its planted layout fault caught by LVS. The whole `bash .ci/run`
-took 18.8 minutes on 8 cores, and `make test` printed 131.0 CPU-minutes for
+took 19.6 minutes on 8 cores, and `make test` printed 140.6 CPU-minutes for
 the sign-off.
 
 At 200 nA peak the compression bench reads +2.27 dB at 2 nA and -9.12 dB at

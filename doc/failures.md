@@ -361,7 +361,10 @@ With attempts 9 and 11, the model bench and the detector fault added, the
 clean-clone `bash .ci/run` of commit f20f3dc measured 131.0 CPU-minutes for
 the sign-off and 18.8 minutes of wall time on 8 cores (128.7 and 18.7 for
 commit 263bb11 just before it, and 132.9 and 18.8 for commit 96c582a after
-it, all with the same figures).
+it, all with the same figures). Commit 5d1b2de, with attempt 13, measured
+140.6 CPU-minutes and 19.6 minutes, with model_gain within 0.01 dB of those
+runs. Attempt 13 removes resets, so the 8 minutes more come from the load
+of the machine between runs, which these figures do not separate.
 
 ## Selectivity
 
@@ -495,7 +498,8 @@ has no settled gain to read above about 300 nA peak. Attempt 5 was dropped,
 and the settling test was left as it is.
 
 The row therefore stays open at its best figure, attempt 3, which the
-clean-clone CI of commit f20f3dc read as 1.89, 2.52 and 2.47 dB. Its cause is the
+clean-clone CI of commit f20f3dc read as 1.89, 2.52 and 2.47 dB, and that of
+commit 5d1b2de as 1.89, 2.51 and 2.47 dB. Its cause is the
 filter's own compression (compression_q1, entry 21): the model's section
 equations assume a filter that is linear at fixed Q, and the present biquads
 are not. Once they are, the compression law drops out of the model.

@@ -210,7 +210,7 @@ The model's gain and Ipd through 40 dB steps up and down, 60 ms a level
 (detector bench at tt on commit 75a002c). The model's gain comes within 1 dB
 of its final value 5.2 to 5.5 ms after a step up and 12.3 to 12.9 ms after a
 step down. The dashed lines are the transistors' gain, cycle by cycle, in
-the agc_step bench of the clean-clone CI run of commit 5d1b2de at tt, drawn
+the agc_step bench of the clean-clone CI run of commit f20f3dc at tt, drawn
 30 ms later so that its steps (at 30 and 90 ms) line up with the model's.
 The transistors sit 1 to 2 dB above the model at the quiet levels and up to
 2 dB below it at 100 nA, as in the model_gain row, and settle on the same

@@ -1,31 +1,47 @@
 # ronzgf
 
 SHELL := /bin/bash
-PYTHON ?= python3
 SIGNOFF ?= signoff
+
+# Python environment
+# numpy and pytest come from PyPI into one virtual environment that every
+# target shares. It sits outside the tree because signoff copies the project
+# and its build for each planted fault. The benches' post scripts call
+# python3, so the environment leads PATH for everything make runs.
+BASE_PYTHON ?= python3
+VENV ?= $(or $(XDG_CACHE_HOME),$(if $(HOME),$(HOME)/.cache,/tmp))/ronzgf/venv
+PYTHON ?= $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := signoff/crossings/ronzgf_crossings.toml
 CROSSING_BENCHES := testmode detector testmux power
 MISMATCH := signoff/mismatch/ronzgf_mismatch.toml
 
-.PHONY: sim test pytest signoff pending tools crossings mismatch-gain ranking layout layout-png inner-nodes
+.PHONY: sim test pytest signoff pending tools venv crossings mismatch-gain ranking layout layout-png inner-nodes
 
-tools:
-	@for tool in ngspice $(SIGNOFF) $(PYTHON); do \
+venv:
+	@if ! $(VENV)/bin/python -c "import numpy, pytest" >/dev/null 2>&1; then \
+	  command -v $(BASE_PYTHON) >/dev/null 2>&1 || { echo "make: $(BASE_PYTHON) not found, nothing was run" >&2; exit 1; }; \
+	  echo "== Python environment with numpy and pytest in $(VENV)"; \
+	  $(BASE_PYTHON) -m venv $(VENV) || { echo "make: $(BASE_PYTHON) -m venv failed (python3-venv missing?)" >&2; exit 1; }; \
+	  $(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy pytest || exit 1; \
+	fi
+	@python3 -c "import numpy, pytest" || { echo "make: numpy or pytest missing for python3 on PATH" >&2; exit 1; }
+
+tools: venv
+	@for tool in ngspice magic $(SIGNOFF); do \
 	  command -v $$tool >/dev/null 2>&1 || { echo "make: $$tool not found, nothing was run" >&2; exit 1; }; \
 	done
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || { echo "make: numpy or pytest missing for $(PYTHON)" >&2; exit 1; }
 	@test -f signoff/ronzgf.toml || { echo "make: signoff/ronzgf.toml missing" >&2; exit 1; }
 
-# main job: the closed-loop channel and the AGC gain benches at tt
-sim: tools
+# main job: the closed-loop channel and the AGC gain benches at tt, on the drawn 2P1Z
+sim: tools layout
 	$(SIGNOFF) sim signoff/ronzgf.toml channel --corner tt
 	$(SIGNOFF) sim signoff/ronzgf.toml agc_gain --corner tt
 
 # mismatch ranking, outside CI: one-sigma steps by device group, about 20 runs two at a time
-ranking:
+ranking: venv
 	@command -v ngspice >/dev/null 2>&1 || { echo "make: ngspice not found, nothing was run" >&2; exit 1; }
-	@$(PYTHON) -c "import numpy" 2>/dev/null || { echo "make: numpy missing for $(PYTHON)" >&2; exit 1; }
 	$(PYTHON) scripts/ranking.py
 
 pytest: tools
@@ -63,7 +79,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/render.py
 
 # outside CI: inner-node capacitance of the extracted biquad against its budget
-inner-nodes: layout
+inner-nodes: venv layout
 	$(SIGNOFF) extract signoff/ronzgf_biquad_2p1z.toml
 	$(PYTHON) layout/inner_nodes.py
 
@@ -121,7 +137,7 @@ model-check:
 	done
 
 # outside CI: the model's level, frequency and step sweeps into build/sweeps
-sweeps:
+sweeps: venv
 	@test -n "$(PARAMS)" || { echo "make: pass PARAMS=FILE, a model parameter file (tests/cases/model_params_typical.txt is a test input)" >&2; exit 1; }
 	@test -f "$(PARAMS)" || { echo "make: $(PARAMS) not found" >&2; exit 1; }
 	@for tool in iverilog vvp $(PYTHON); do \
@@ -170,7 +186,7 @@ plots:
 	$(PLOT_PYTHON) scripts/plots.py psr --folder $(PSR_DIR) --run "$(RUN)" --out doc/psr.png
 	$(PLOT_PYTHON) scripts/plots.py noise --folder $(NOISE_DIR) --run "$(RUN)" --out doc/noise.png
 
-datasheet:
+datasheet: venv
 	@test -n "$(RUN)" || { echo "make: datasheet needs RUN, the name of the run that wrote $(VALUES)" >&2; exit 1; }
 	$(PYTHON) scripts/datasheet.py --values $(VALUES) --run "$(RUN)" \
 	  $(if $(THD_RUN),--thd $(SWEEPS)/thd.csv --thd-run "$(THD_RUN)")

@@ -288,7 +288,8 @@ notes on the bias, the output hold, supply decoupling and the MIM area.
 ## Commands
 
 `make sim` runs the main job, the closed-loop channel and AGC gain benches at
-the typical corner, and prints their figures. `make test` runs the
+the typical corner, and prints their figures (on commit 0ef2a72 from a fresh
+clone with an empty HOME, a channel gain of 18.54 dB at 3 nA). `make test` runs the
 measurement scripts' own tests and the model's testbench, draws the 2P1Z biquad (`make layout`), runs
 `signoff run` on every configuration in signoff/, prints the CPU time that
 signoff and its simulators took, and then prints signoff/pending.
@@ -330,7 +331,13 @@ that failed is on the pending list, which `make test` prints.
 | doc/ | datasheet and its plots, design review table, design failure notes, corner crossings and the layout picture |
 
 The measurements need Python 3 with numpy, and their tests need pytest. Both
-come from PyPI, and `.ci/run` installs them in a throw-away virtual
-environment. The model needs Icarus Verilog (iverilog and vvp), which
-`.ci/run` installs from the distribution's packages when it is missing. The
+come from PyPI. `make sim` and `make test` build one virtual environment for
+them under `~/.cache/ronzgf/venv` (`VENV=` moves it) on their first run and
+put it first on PATH, because the benches' post scripts call `python3`. It
+lives outside the tree since signoff copies the project and its build for
+every planted fault. `make sim` also draws the 2P1Z biquad, whose extraction
+every channel bench simulates, so a fresh clone needs nothing but the
+machine's tools (ngspice, Magic, signoff and a Python 3 with venv). The model
+needs Icarus Verilog (iverilog and vvp), which `.ci/run` installs from the
+distribution's packages when it is missing, together with python3-venv. The
 plots need matplotlib, which only `make plots` uses, outside CI.

@@ -44,6 +44,11 @@ ranking: venv
 	@command -v ngspice >/dev/null 2>&1 || { echo "make: ngspice not found, nothing was run" >&2; exit 1; }
 	$(PYTHON) scripts/ranking.py
 
+# outside CI: the state equations against the cross-coupling factor, about 12 CPU-minutes
+.PHONY: state-equations
+state-equations: venv
+	$(PYTHON) scripts/state_equations.py
+
 pytest: tools
 	$(PYTHON) -m pytest -q measure/tests
 

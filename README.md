@@ -303,6 +303,7 @@ doc/:
 | `make layout-png` | doc/ronzgf_biquad_2p1z.png from that GDS, with a Python that has the klayout module (`PYTHON_EXE`) |
 | `make inner-nodes` | the C extraction of the biquad and its inner-node table |
 | `make ranking` | the mismatch ranking by device group, about 20 test-mode runs |
+| `make state-equations` | the four sections' Class-AB state equations solved for the cross-coupling factor K: off-half floors, quiescent states and the HD2 of one term's error (about 12 CPU-minutes) |
 | `make crossings` | each block's shortest bench at four crossings of the specification's ranges (doc/crossings.md) |
 | `make mismatch-gain` | the closed-loop 50 pA gain over five fixed-seed mismatch samples at tt |
 | `make sweeps PARAMS=FILE` | the model's AGC curve, responses at three levels and 40 dB steps, into build/sweeps/ |

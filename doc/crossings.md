@@ -29,11 +29,11 @@ missed, but nothing gates CI.
 | testmode | bias, input splitter, three low-pass biquads, 2P1Z biquad, output stage, Q control in test mode | AC at Q=1 and at maximum Q |
 | detector | bias, detector low-pass filter, E-cell | rectified sum stepped from 1 nA to 10 nA and back |
 | testmux | test mux, TP path, detector current copy | AC through TP, then the closed loop at 3 nA with TPSEL stepped 00, 10, 11, 01 |
-| power | the closed loop: detector splitter, low-pass filter, E-cell, OTA, Q control | closed loop at 1 nA, 25 ms and 8 cycles |
+| power | the closed loop: detector splitter, low-pass filter, E-cell, OTA, Q control | closed loop at 1 nA from a searched detector state, 18 cycles |
 
-The power bench is the shortest closed-loop bench, at one transient. The
-detector bench has no row, so its time constants are listed for comparison
-with the typical corner (attack 8.69 ms, release 4.94 ms). That was the earlier
+The power bench is the shortest closed-loop bench. The detector bench has
+no row, so its time constants are listed for comparison with the typical
+corner (attack 8.69 ms, release 4.94 ms). That was the earlier
 detector deck, which stepped the rectified sum directly. The deck now drives
 the detector splitter and also prints the DC gain that the detector_gain row
 holds, and it has not been run at the crossings since.

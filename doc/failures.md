@@ -345,6 +345,8 @@ these was tried on the nominal tt run and dropped:
 | 11 | a start source in the harness (Bpre holds the capacitor during the operating point only) set with `alter`, no reset a start; channel's second and third cases start from the first's settled start, testmux searches at TPSEL=00 and then steps | kept: channel 103, 95 and 132 s to 53, 50 and 49 s, testmux 68, 66 and 89 s to 53, 55 and 54 s at tt, ss_cold and ff_hot, gains within 0.05 dB (lower, more settled), tp01 within 0.02 points; thd and agc_gain took the same start, with THD unchanged at tt over its five samples |
 | 12 | testmux read the detector current from a save made before the resets | caught: a reset drops saves of device parameters, so Ipd came back as one value and tp01 read 3.15% instead of 5.72%; the save now follows the last reset, and the measure fails on a flat current |
 | 13 | the model bench's transistor levels take the harness's start source in place of .ic and a reset a probe | kept: the bench at tt 2.5 CPU-minutes as before under load, transistor gains within 0.01 dB (tt -2.926 against -2.928 dB at 100 nA, ss_cold -3.761 against -3.767) |
+| 14 | power's 1 nA run the same way, as in the channel bench | kept (commit a70e1e7): 33, 35 and 31 s at tt, ss_cold and ff_hot against 40, 44 and 38 s for the old deck run beside it, power 0.5745, 0.4758 and 0.7777 uW against 0.5758, 0.4758 and 0.7790 uW |
+| 15 | agc_gain's 50 pA and 100 pA runs the same way, with 42-cycle measured runs and a chord step once the settled start is bracketed (commit 920e660) | dropped: 44.04, 43.40 and 44.26 dB at 50 pA at tt, ss_cold and ff_hot, for 226, 177 and 163 s against 237, 176 and 176 s, but four of five mismatch samples at tt failed, drifting -0.34 to +0.08 V/s over cycles 10 to 42 from a start whose cycles 6 to 10 read flat |
 
 The shared harness and the two agc_step pairs run side by side cut wall time
 but not CPU. With attempt 7 an estimate from single runs, timed while other
@@ -353,9 +355,25 @@ simulations loaded the machine, gave about 220 CPU-minutes. The clean-clone
 whole sign-off, layout included, and 22.5 minutes of wall time on 8 cores,
 which meets the budget with little to spare. The search also showed that the
 old 25 ms settle leaves the thd gains up to 0.35 dB short of their settled
-value at ff_hot while passing the 0.1 dB drift test. The other closed-loop
-benches keep that settle, and the same search with a 10 ms first step is the
-next thing to try on them.
+value at ff_hot while passing the 0.1 dB drift test.
+
+At 50 pA and 100 pA the old settle was not short. Scratch runs of 120 cycles
+from a searched 50 pA start settle to 44.05, 43.41 and 44.25 dB at tt, ss_cold
+and ff_hot, where the old deck (commit 72611bd) reads 0.02 to 0.04 dB high.
+An 18-cycle measured run, as in the louder benches, read 0.07 dB (tt) and
+0.10 dB (ss_cold) low at 50 pA and 0.09 dB low at 100 pA and ss_cold, because
+the gain goes on creeping for about 60 cycles. A 42-cycle run reads within
+0.012 dB of the long runs at nominal, but the probe is the weak part at these
+levels. The gain still rings from the start over cycles 6 to 10, so a flat
+capacitor there need not be the settled state. Mismatch sample 4 at tt shows
+it plainly. Its search stopped at 179.8 mV, where the gain overshot to 44.8 dB
+just as the capacitor paused at 172 mV. The capacitor then fell by 4 mV over
+the next 25 cycles, and both that run and a scratch run from rest with the old
+deck's 5 ms ramp settle to 43.397 dB by cycle 60, well inside the old deck's
+91 cycles. A probe window after the ringing would take 20 cycles or more, so
+a search costs as much as the fixed settle, and agc_gain's quiet levels keep
+it. At 1 nA the power bench's 18 cycles are enough, with power
+within 0.06% and gain within 0.01 dB of a 120-cycle scratch run at tt.
 
 With attempts 9 and 11, the model bench and the detector fault added, the
 clean-clone `bash .ci/run` of commit f20f3dc measured 131.0 CPU-minutes for

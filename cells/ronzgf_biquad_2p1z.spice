@@ -28,15 +28,16 @@ XXU1F xu1_5 bp_l xu1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 p
 XXU1G xu1_6 bp_l xu1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXU1H xu1 bp_l xu1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXCU1 bp_u vsink xu1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
-XCAPU1 bp_u VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCAPU1 bp_u VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 
 * upper state 1 level, V(state) + VGS(Io) at 8 Io
-XPFU1 VSS bp_u fu1 fu1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
+XPFU1 ru1 bp_u fu1 fu1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
+XRDU1 ru1 ru1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDU1 hu1 hu1 fu1 fu1 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
 XHSU1 su1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
 XHCU1 hu1 pio su1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ keeps XND's share off the level's swing
 XPDU1 lu1 lu1 hu1 hu1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
-XLSU1 lu1 nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 Io
+XLSU1 lu1 ru1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
 * upper state 2
 XM2U m2u lu1 gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -50,17 +51,18 @@ XXU2F xu2_5 gl2 xu2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps
 XXU2G xu2_6 gl2 xu2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXU2H xu2 gl2 xu2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXCU2 gu2 vsink xu2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
-XCAPU2 gu2 VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCAPU2 gu2 VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 XZU zu in_l gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ Io/10 against the 8/2 charging devices
 XZCU VDD hu2 zu zu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * upper state 2 level, the output
-XPFU2 VSS gu2 fu2 fu2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
+XPFU2 ru2 gu2 fu2 fu2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
+XRDU2 ru2 ru2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDU2 hu2 hu2 fu2 fu2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
 XHSU2 su2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
 XHCU2 hu2 pio su2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ keeps XND's share off the level's swing
 XPDU2 out_u out_u hu2 hu2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
-XLSU2 out_u nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 Io
+XLSU2 out_u ru2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
 * lower state 1
 XMIL mil in_l bp_l bp_l sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8/2: weak inversion to 0.4 uA, 4% a sigma
@@ -78,15 +80,16 @@ XXL1F xl1_5 bp_u xl1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 p
 XXL1G xl1_6 bp_u xl1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXL1H xl1 bp_u xl1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXCL1 bp_l vsink xl1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
-XCAPL1 bp_l VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCAPL1 bp_l VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 
 * lower state 1 level, V(state) + VGS(Io) at 8 Io
-XPFL1 VSS bp_l fl1 fl1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
+XPFL1 rl1 bp_l fl1 fl1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
+XRDL1 rl1 rl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDL1 hl1 hl1 fl1 fl1 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
 XHSL1 sl1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
 XHCL1 hl1 pio sl1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ keeps XND's share off the level's swing
 XPDL1 ll1 ll1 hl1 hl1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
-XLSL1 ll1 nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 Io
+XLSL1 ll1 rl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
 * lower state 2
 XM2L m2l ll1 gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -100,16 +103,17 @@ XXL2F xl2_5 gu2 xl2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps
 XXL2G xl2_6 gu2 xl2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXL2H xl2 gu2 xl2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXCL2 gl2 vsink xl2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
-XCAPL2 gl2 VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCAPL2 gl2 VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 XZL zl in_u gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ Io/10 against the 8/2 charging devices
 XZCL VDD hl2 zl zl sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * lower state 2 level, the output
-XPFL2 VSS gl2 fl2 fl2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
+XPFL2 rl2 gl2 fl2 fl2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
+XRDL2 rl2 rl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDL2 hl2 hl2 fl2 fl2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
 XHSL2 sl2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
 XHCL2 hl2 pio sl2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ keeps XND's share off the level's swing
 XPDL2 out_l out_l hl2 hl2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
-XLSL2 out_l nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 8 Io
+XLSL2 out_l rl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
 .ends

@@ -1,16 +1,14 @@
 * ronzgf_biquad_2p1z: Class-AB log-domain two-pole, one-zero biquad
-.subckt ronzgf_biquad_2p1z VDD VSS in_u in_l bp_u bp_l iq_u iq_l pio nio vcc vpc
+.subckt ronzgf_biquad_2p1z VDD VSS in_u in_l bp_u bp_l iq_u iq_l pio nio
 
 * Each state reaches the gates that need it through a level branch at 8 Io: a
 * pfet follower up from the capacitor node, an nfet diode at Io a unit and a
 * matched pfet diode back down. So no node but the capacitors carries a
 * state-dependent current. The cross sinks carry the other half's state over
 * eight (g = 8 Io), which keeps the half that is off from collapsing to pA.
-* vcc and vpc are not used here and stay as ports for the top cell.
-
-* sink cascode gate, one nfet VGS up
-XVSS vsink pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XVSD vsink vsink VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
+* The sinks on the capacitor nodes are cascoded from nio, one nfet VGS up, so
+* they keep their VDS while a node is high and fall back to a plain sink when
+* the node is low.
 
 * upper state 1
 XMIU miu in_u bp_u bp_u sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8/2: weak inversion to 0.4 uA, 4% a sigma
@@ -18,7 +16,7 @@ XMICU VDD hu1 miu miu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32
 XMXU mxu out_l bp_u bp_u sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMXCU VDD hu1 mxu mxu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XQU qu1 iq_u VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the IQ line diode
-XQCU bp_u vsink qu1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58
+XQCU bp_u nio qu1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58
 XXU1A xu1_0 bp_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 in series carry the other state over 8
 XXU1B xu1_1 bp_l xu1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXU1C xu1_2 bp_l xu1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -27,7 +25,7 @@ XXU1E xu1_4 bp_l xu1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 p
 XXU1F xu1_5 bp_l xu1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXU1G xu1_6 bp_l xu1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXU1H xu1 bp_l xu1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXCU1 bp_u vsink xu1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
+XXCU1 bp_u nio xu1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
 XCAPU1 bp_u VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 
 * upper state 1 level, V(state) + VGS(Io) at 8 Io
@@ -50,7 +48,7 @@ XXU2E xu2_4 gl2 xu2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps
 XXU2F xu2_5 gl2 xu2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXU2G xu2_6 gl2 xu2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXU2H xu2 gl2 xu2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXCU2 gu2 vsink xu2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
+XXCU2 gu2 nio xu2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
 XCAPU2 gu2 VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 XZU zu in_l gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ Io/10 against the 8/2 charging devices
 XZCU VDD hu2 zu zu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
@@ -70,7 +68,7 @@ XMICL VDD hl1 mil mil sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32
 XMXL mxl out_u bp_l bp_l sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMXCL VDD hl1 mxl mxl sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XQL ql1 iq_l VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the IQ line diode
-XQCL bp_l vsink ql1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58
+XQCL bp_l nio ql1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58
 XXL1A xl1_0 bp_u VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 in series carry the other state over 8
 XXL1B xl1_1 bp_u xl1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXL1C xl1_2 bp_u xl1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -79,7 +77,7 @@ XXL1E xl1_4 bp_u xl1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 p
 XXL1F xl1_5 bp_u xl1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXL1G xl1_6 bp_u xl1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXL1H xl1 bp_u xl1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXCL1 bp_l vsink xl1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
+XXCL1 bp_l nio xl1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
 XCAPL1 bp_l VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 
 * lower state 1 level, V(state) + VGS(Io) at 8 Io
@@ -102,7 +100,7 @@ XXL2E xl2_4 gu2 xl2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps
 XXL2F xl2_5 gu2 xl2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXL2G xl2_6 gu2 xl2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXL2H xl2 gu2 xl2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXCL2 gl2 vsink xl2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
+XXCL2 gl2 nio xl2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
 XCAPL2 gl2 VSS sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
 XZL zl in_u gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ Io/10 against the 8/2 charging devices
 XZCL VDD hl2 zl zl sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58

@@ -503,3 +503,187 @@ commit 5d1b2de as 1.89, 2.51 and 2.47 dB. Its cause is the
 filter's own compression (compression_q1, entry 21): the model's section
 equations assume a filter that is linear at fixed Q, and the present biquads
 are not. Once they are, the compression law drops out of the model.
+
+## Core rebuild
+
+**31. Level branches in place of the copy chains** (compression_q1, q10_qmax,
+q10_q1 and peak_qmax, attempt 4 of each). The copy chains of entries 21, 22
+and 29 are gone. Each state now reaches the gates that need it through a level
+branch whose every node runs at a constant 8 Io. A pfet follower XPF (lvt 4/8)
+lifts the capacitor node by its VSG, an nfet diode XND (eight 8/2 charging
+units at 8 Io) adds VGS(Io), and a matched pfet diode XPD takes the VSG back
+down, so the level node reads V(x) + VGS(Io) from a node at 8 Io. XPF's drain
+current goes into a diode XRD whose copy XLS sinks the level node, so XPD
+always carries exactly XPF's current and XND takes exactly half of the cascoded
+16 Io source (entry 32). The charging devices sit under cascodes whose gate is
+the branch's middle node, one VSG and one VGS above the state, so their VDS
+stays near 0.5 V at every level. The damping and cross sinks hang from the
+capacitor nodes through cascodes gated by nio. The translinear unit is the
+lvt nfet 8/2, which keeps about 93% of its log slope up to 100 nA and 84% at
+0.4 uA (4/4 keeps 75%) and mismatches by 4.1% a sigma. The splitter and the
+output readers use the same unit so that the gain stays where it was.
+
+The runs below are `signoff sim signoff/ronzgf.toml testmode compression
+--schematic --samples 0` at tt on copies of the cells (the attempt number
+counts the structures, the letters their variants). A diagnostic replaces one
+part by ideal sources in a scratch copy and was never committed.
+
+| Attempt | Change | cf_q1, kHz | peak_qmax, dB | q10_qmax | q10_q1 | Compression, dB | THD at 200 nA, % |
+|---|---|---|---|---|---|---|---|
+| landed | commit 72611bd | 2.81 | 56.5 | 2.77 | 0.78 | 10.96 | 3.25 |
+| 1 | branches at 2 Io, XND fed as 3 Io source less 2 Io sink, 8/2 unit, zero device 8/20 | 3.46 | 42.9 | 7.82 | 0.57 | gain unsettled at 200 nA | 47 |
+| 1a | zero device 1.12/2 (entry 34) | 5.33 | 57.6 | 12.5 | 0.90 | 3.79 | 31.4 |
+| 1b | the 3 Io source cascoded | 4.50 | 61.9 | 18.5 | 0.81 | 2.96 | 25.9 |
+| 1c | and the level sink cascoded (entry 33) | 7.49 | 59.4 | 14.8 | 1.21 | unstable | 84 |
+| diagnostic | level branches ideal (V(x) + VGS(Io) from a controlled source) | 4.14 | 58.0 | 6.08 | 0.98 | 3.81 | 3.33 |
+| 2 | XND at 4 Io (m=4), follower at 4 Io, 8 Io cascoded source | 3.80 | 52.2 | 3.05 | 0.86 | 4.18 | 5.02 |
+| 2a | cross sinks two units in series, g = 2 Io | 3.55 | 52.8 | 3.19 | 0.85 | 4.02 | 4.14 |
+| 2b | MIM 31 um | 2.68 | 54.4 | 3.62 | 0.85 | 3.83 | 3.89 |
+| 3 | branches at 8 Io | 2.63 | 56.0 | 4.45 | 0.86 | 4.12 | 3.12 |
+| 3a | sinks on the capacitor nodes cascoded | 2.58 | 55.7 | 4.38 | 0.88 | 4.02 | 3.15 |
+| diagnostic | 3a with an ideal geometric-mean splitter | 2.58 | 55.9 | 4.38 | 0.88 | 4.10 | 3.29 |
+| diagnostic | 3a with an ideal output stage (two 8/2 readers into controlled sources) | 2.58 | 55.2 | 4.30 | 0.88 | 3.85 | 3.12 |
+| 4 | 3a with g = 4 Io (four in series) | 2.35 | 53.2 | 4.20 | 0.85 | 2.91 | 3.05 |
+| 4a | g = 8 Io | 1.99 | 48.2 | 3.82 | 0.82 | 1.41 | 2.96 |
+| 4b | g = 8 Io from one 8/16 device | 2.11 | 47.7 | 3.74 | 0.83 | 3.05 | 2.26 |
+| 4c | g = 4 Io in the low-pass sections, 8 Io in the 2P1Z, MIM 29 | 2.49 | 48.4 | 3.28 | 0.83 | 2.59 | 3.28 |
+| 4d | 4a with MIM 26.7 and an IQ floor string of 22 units | 2.44 | 56.5 | 4.54 | 0.81 | 1.18 | 3.22 |
+| 5 | commit 7eaeff3: 4a, MIM 26, IQ floor string of 26 units | 2.53 | 57.6 | 4.63 | 0.81 | 1.15 | 3.27 |
+| 6 | commit df629fb: XLS copies XPF's current (entry 32), MIM 23.8, 22 units | 2.53 | 56.7 | 4.88 | 0.754 | 1.17 | 3.11 |
+| 7 | commit d2ddf63: sink cascodes gated by nio, vcc and vpc ports dropped | 2.53 | 56.7 | 4.87 | 0.755 | 1.18 | 3.11 |
+
+The diagnostics place the rest of the compression in the biquads themselves:
+an ideal splitter or output stage moves it by at most 0.25 dB. Level current
+did most for selectivity (q10_qmax 3.05 at 4 Io, 4.45 at 8 Io), and g did most
+for compression (4.0 dB at 2 Io, 2.9 at 4 Io, 1.4 at 8 Io), so we took g =
+8 Io in every section, against the expected smaller g in front. A larger g
+raises the quiescent states, and with them the charging devices' common terms
+against IQ, so the centre frequency and the maximum-Q peak fall as g rises
+(attempts 4 and 4a). The MIM and the IQ floor string set them back: C is the
+MIM at 23.8 um square (1.13 pF) plus the device load on each capacitor node,
+Io stays 1.5 nA, and the floor string of 22 units sets Q at the maximum. A g
+that differs between sections detunes them (attempt 4c). The stacks of
+series units for g keep seven inner nodes on each cross sink at the
+sink's current, which the budget of entry 35 counts. One long device in their
+place gave 3.05 dB against 1.41 (attempt 4b), because at 8/16 it leaves weak
+inversion at the on half's 50 nA.
+
+At commit 2facf31 (attempt 7 with 2/1 level source cascodes, entry 35) the
+nominal runs read:
+
+| Corner | cf_q1, kHz | peak_qmax, dB | q10_qmax | q10_q1 | Compression, dB | THD, % |
+|---|---|---|---|---|---|---|
+| tt | 2.53 | 56.67 | 4.87 | 0.754 | 1.18 | 3.11 |
+| ss_cold | 2.26 | 55.23 | 4.71 | 0.752 | 1.39 | 3.35 |
+| ff_hot | 2.82 | 56.47 | 4.95 | 0.754 | 0.99 | 2.70 |
+
+Compression stays open at tt and ss_cold by 0.2 and 0.4 dB, and the THD at
+Q=1 and 200 nA is near 3%, above the 1 to 2% aimed at. With the 2P1Z
+extracted from its new layout, testmode at tt reads cf_q1 2.46 kHz, a peak of
+54.7 dB and q10_qmax 4.10, so the drawn cell's wiring takes q10_qmax under
+its 4.5 floor.
+
+**32. The Io diode as a difference of two currents** (compression_q1 and
+cf_q1, attempt 4). In attempts 1 to 3 of entry 31, XND took what the source
+into its top left after a fixed nio sink under XPD, so XND's current was a
+difference. The drain conductance of the 1/4 units (13% a volt for the nfet,
+6% for the pfet) then moved it by about 15% of Io over a 0.35 V swing of the
+branch, which put 26 to 31% THD on the output at 200 nA, and a cascode on the
+source alone took it only to 26%. Mismatch had the same lever: an 11% step on
+the level sinks of every upper half moved cf_q1 from 2.53 to 1.66 kHz, and
+over five samples at tt the maximum-Q peak read 35.4 to 46.2 dB with two
+responses too flat to give Q10. Fix: the follower's drain current is copied by
+an 8/2 pair into the level sink, so XPD carries XPF's own current and XND
+takes half of XHS, and the copy's error reaches XND halved. A 3% step on the
+level sinks now moves cf_q1 by 5% (entry 36), against 34% for 11% before, and
+the five-sample peak rose to 50.3 to 56.8 dB at commit df629fb.
+
+**33. A cascoded level sink rang near 7 to 10 kHz** (q10_q1, one attempt).
+Cascoding the level sinks from a local nfet diode line raised cf_q1 to 7.5 kHz
+with an 18 dB peak at Q=1 and made the 200 nA tone grow without bound, and
+10 pF on that line changed nothing. The cause was not found. The level sinks
+stay uncascoded, which the copy of entry 32 makes harmless for XND's current.
+
+**34. The zero device loaded the last low-pass section** (cf_2p1z,
+peak_qmax). IZ = Io/10 first came from an 8/20 device (0.12 of the 8/2 unit
+at rest) and then from 4.5/20, whose 90 um2 of gate sat on the third
+section's output level node. The third section then peaked 30% above the
+others at Q=1. The zero device is now 1.12/2, which carries 0.098 of the unit
+at 0.22 V of VGS at tt, and every section peaks within 5% of the others.
+
+**35. Headroom and inner nodes of the new core** (estimate). At ss_cold,
+1.62 V and 0 C, with a 200 nA peak tone at the Q=1 centre frequency, the
+transient of commit d2ddf63 reads the following in LP1 (LP3 and the 2P1Z
+agree within 10 mV). The floor is the instant the same node is lowest.
+
+| Path | VDS at the state's peak, V | VDS at the off half's floor, V |
+|---|---|---|
+| capacitor node itself | 0.418 | 0.226 |
+| XHS, level source (16 Io) | 0.301 | 0.309 |
+| XHC, its cascode | 0.104 | 0.257 |
+| XPF, follower (source to drain) | 0.942 | 0.752 |
+| XLS, level sink (8 Io) | 0.673 | 0.486 |
+| XMI, XMX and XM2, charging devices | 0.547 | 0.474 |
+| XMIC, XMXC and XM2C, their cascodes | 0.586 | 0.804 |
+| XQ, damping sink | 0.174 | 0.170 |
+| XQC, its cascode | 0.243 | 0.056 |
+| XX, top of the cross stack | 0.221 | 0.100 |
+| XXC, its cascode | 0.186 | 0.118 |
+
+Every source and sink keeps 0.1 V. The cascodes on the damping sinks run out
+of room at the floor and pass the sink's current in triode there, which leaves
+the sink itself at 0.17 V. The worst row is the cross stack at the floor, where
+its top node sits at exactly 0.100 V. With g = 8 Io the off half's nodes stay
+above 0.22 V at ss_cold, against about 0.0 V at g = Io in attempt 1.
+
+The inner nodes of one level branch, estimated as in entry 22 with the
+branch's own wells counted (p-well of XND and n-wells of XPF and XPD, about
+0.1 fF/um2 and 0.5 fF/um), and with C about 1.4 pF a capacitor node:
+
+| Node | Devices | Cn, fF | In | (Cn/C)(Io/In) |
+|---|---|---|---|---|
+| follower source | XPF source and n-well, eight XND sources and their p-well | 100 | 8 Io | 0.009 |
+| middle node | eight XND drains, XHC drain, XPD source and n-well, two cascode gates | 108 | 16 Io | 0.005 |
+| level node | XPD drain, XLS drain, two charging gates, 4 um2 of wire | 73 | 8 Io | 0.006 |
+| branch | | | | 0.020 |
+
+A loop passes two branches, so it sums to about 0.04, five times the 1/130
+budget, before wiring. The stacked cross sinks and the sink cascodes add
+nodes at the sink's own current, which this estimate leaves out. The budget
+needs fewer wells on the follower nodes or more branch current, which the
+power row allows only in part: the channel draws 500 nA from VDD at rest
+(0.90 uW at 1.8 V, quiescent bench at tt).
+
+**36. Maximum-Q peak over mismatch** (peak_qmax, open after attempt 4).
+At commit 2facf31 the five fixed-seed samples
+at tt read a peak of 53.0, 50.8, 47.9, 47.3 and 55.3 dB with q10_qmax 4.09,
+3.77, 2.59, 3.19 and 4.51, so three peaks fall under 53 dB. The copies before
+the level copy of entry 32 read 35.4 to 46.2 dB. One deliberate step at a time, on one
+device kind of every upper half by about one sigma of its current as a width
+step, at tt (testmode bench on copies of commit d2ddf63, nominal otherwise):
+
+| Step (upper half, every section) | Size | cf_q1, kHz | peak_qmax, dB | q10_qmax | q10_q1 |
+|---|---|---|---|---|---|
+| none | | 2.53 | 56.67 | 4.87 | 0.755 |
+| cross stacks XXU | 1.5% | 2.52 | 56.71 | 4.87 | 0.754 |
+| input charging XMIU | 4.1% | 2.53 | 57.23 | 4.84 | 0.755 |
+| feedback charging XMXU | 4.1% | 2.57 | 56.11 | 4.88 | 0.763 |
+| state 2 charging XM2U | 4.1% | 2.57 | 56.54 | 4.87 | 0.763 |
+| Io diodes XNDU | 1.5% | 2.50 | 56.71 | 4.88 | 0.749 |
+| followers XPFU | 6.4% | 2.38 | 56.80 | 4.86 | 0.726 |
+| level pfet diodes XPDU | 6.4% | 2.69 | 56.31 | 4.86 | 0.792 |
+| level sources XHSU | 1.4% | 2.52 | 56.69 | 4.87 | 0.752 |
+| copy diodes XRDU | 3% | 2.66 | 56.41 | 4.86 | 0.784 |
+| level sinks XLSU | 3% | 2.41 | 56.80 | 4.87 | 0.731 |
+| damping sinks XQU | 8% | 2.44 | 56.11 | 4.81 | 0.712 |
+
+A step on every section at once moves the peak by under 0.6 dB, so the spread
+over samples is the sections' detuning against each other. The follower pair
+(6.2% a device, 4/8 lvt pfet) and the charging devices (4.1%) lead, and the
+follower pair is already at the 10% a term the input and feedback terms are
+allowed. Doubling its area (8/8) left the five-sample spread where it was (51.1 to
+57.4 dB against 50.6 to 57.2 dB, same seeds), so the pair is not the whole
+story. The level copy (XRD and XLS, 3% a device) moves a half's terms nearly
+as much, and the damping sinks (1/4 units against the IQ line diode) move
+q10_q1 and the Q=1 gain. The next step is area on the copy and the damping
+sinks, and a level branch whose offset does not rest on two small pfets.

@@ -685,5 +685,10 @@ allowed. Doubling its area (8/8) left the five-sample spread where it was (51.1 
 57.4 dB against 50.6 to 57.2 dB, same seeds), so the pair is not the whole
 story. The level copy (XRD and XLS, 3% a device) moves a half's terms nearly
 as much, and the damping sinks (1/4 units against the IQ line diode) move
-q10_q1 and the Q=1 gain. The next step is area on the copy and the damping
-sinks, and a level branch whose offset does not rest on two small pfets.
+q10_q1 and the Q=1 gain. A level copy of four units (m=4) left the
+spread at 47.7 to 56.0 dB. A diagnostic copy with every translinear device at
+16/4, the follower pair at 8/8 and the copy at m=4 (splitter and output readers
+left at 8/2) cut the peak's sigma over the same five samples from 3.4 to
+1.3 dB, but its four times larger gates halved cf_q1 (1.26 kHz) and dropped
+the nominal peak to 48.2 dB. So area is the lever, and it has to come with a
+retuned C and IQ floor and with the inner-node cost of entry 35.

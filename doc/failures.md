@@ -630,7 +630,10 @@ agree within 10 mV). The floor is the instant the same node is lowest.
 | XX, top of the cross stack | 0.221 | 0.100 |
 | XXC, its cascode | 0.186 | 0.118 |
 
-Every source and sink keeps 0.1 V. The cascodes on the damping sinks run out
+Every source and sink keeps 0.1 V. The level source cascode XHC was first
+4/1 (0.09 V at the peak) and then 8/1 at commit f98d68e, which made it worse
+(0.08 V) because a wider cascode sits lower under pio. At 2/1 it reads
+0.104 V. The cascodes on the damping sinks run out
 of room at the floor and pass the sink's current in triode there, which leaves
 the sink itself at 0.17 V. The worst row is the cross stack at the floor, where
 its top node sits at exactly 0.100 V. With g = 8 Io the off half's nodes stay

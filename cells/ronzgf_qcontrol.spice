@@ -31,7 +31,12 @@ Xfloor_u18 floor_u18 pio floor_u17 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 a
 Xfloor_u19 floor_u19 pio floor_u18 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
 Xfloor_u20 floor_u20 pio floor_u19 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
 Xfloor_u21 floor_u21 pio floor_u20 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
-Xfloor_u22 floor_u pio floor_u21 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ 22 in series give the floor for maximum Q, wire
+Xfloor_u22 floor_u22 pio floor_u21 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u23 floor_u23 pio floor_u22 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u24 floor_u24 pio floor_u23 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u25 floor_u25 pio floor_u24 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u26 floor_u26 pio floor_u25 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_u27 floor_u pio floor_u26 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ 27 in series give the floor for maximum Q, wire
 Xfloor_pass_u iq_u qone floor_u VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xunit_u unit_u pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ Io for Q=1, wire
 Xunit_pass_u iq_u qone_n unit_u VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -61,7 +66,12 @@ Xfloor_l18 floor_l18 pio floor_l17 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 a
 Xfloor_l19 floor_l19 pio floor_l18 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
 Xfloor_l20 floor_l20 pio floor_l19 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
 Xfloor_l21 floor_l21 pio floor_l20 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
-Xfloor_l22 floor_l pio floor_l21 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ 22 in series give the floor for maximum Q, wire
+Xfloor_l22 floor_l22 pio floor_l21 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l23 floor_l23 pio floor_l22 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l24 floor_l24 pio floor_l23 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l25 floor_l25 pio floor_l24 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l26 floor_l26 pio floor_l25 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xfloor_l27 floor_l pio floor_l26 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ 27 in series give the floor for maximum Q, wire
 Xfloor_pass_l iq_l qone floor_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Xunit_l unit_l pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ Io for Q=1, wire
 Xunit_pass_l iq_l qone_n unit_l VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -31,7 +31,7 @@ Each biquad half holds two states on MIM capacitors. A state current is
 x = Is exp(V/(n VT)) of its capacitor node, read by lvt devices whose source
 is at VSS. A capacitor node is charged by lvt devices whose source is that
 node, so each charging current is Io u/x, and it is discharged by IQ and by
-the other half's matching state over eight, read straight from the other
+the other half's matching state over nine, read straight from the other
 capacitor node. That realises the Class-AB state
 equations of "A Biomimetic, 4.5 uW, 120+dB, Log-domain Cochlea Channel with
 AGC" (section V.A), with w0 = Io/(n C VT) and Q = Io/IQ.
@@ -48,7 +48,7 @@ under a cascode whose gate is the middle node of its own state's branch, so
 its VDS stays near 0.5 V whatever the state does. The damping and cross sinks
 hang from the capacitor nodes through cascodes gated by nio, which hold their
 VDS while a node is high and pass the current in triode when it is low. The
-cross sinks are eight units in series (g = 8 Io), which keeps the half that is
+cross sinks are nine units in series (g = 9 Io), which keeps the half that is
 off above about 0.2 V at ss_cold with a 200 nA peak. Between filter sections
 the halves travel as the level voltages. The translinear unit is the lvt nfet
 8/2, which keeps 84% of its log slope at 0.4 uA, and the splitter and the
@@ -86,7 +86,7 @@ extracted from its layout. Each figure names the run that gave it.
 | Quantity | Value | Source |
 |---|---|---|
 | Io | 1.5 nA, PTAT, one pio unit (pfet 1/4) | IBIAS, mirrored in ronzgf_bias |
-| C per integrating node | 1.13 pF MIM (23.8 x 23.8 um) plus the device load, about 1.45 pF | cells |
+| C per integrating node | 1.00 pF MIM (22.4 x 22.4 um) plus the device load | cells |
 | IZ | Io/10, a 1.12/2 charging device against 8/2 (0.098 at tt) | device ratio |
 | CF at Q=1 | 2.75 kHz | testmode bench on commit 55b6d4c, cf_q1_khz |
 | Qmax | test-mode peak 56.8 dB at 3.34 kHz, IQ floor about 0.2 nA | testmode bench on commit 55b6d4c, peak_qmax_db |
@@ -204,9 +204,9 @@ diagonal. Every terminal goes up on metal 2 to one metal-3 track a net.
 ![2P1Z biquad layout](doc/ronzgf_biquad_2p1z.png)
 
 The picture is generated from the GDS by `make layout-png`, and shows the
-cell before the level branches. The cells of commit 2facf31 draw as 88 devices
-in 107,080 um2, which pass DRC (KLayout and Magic) and LVS in
-signoff/ronzgf_biquad_2p1z.toml with cf_2p1z at 3.15, 3.13 and 3.02 kHz at
+cell before the level branches. The cells of commit c6d1a3d draw as 92 devices
+in 106,920 um2, which pass DRC (KLayout and Magic) and LVS in
+signoff/ronzgf_biquad_2p1z.toml with cf_2p1z at 3.21, 3.20 and 3.06 kHz at
 tt, ss_cold and ff_hot, and every channel bench simulates their C extraction.
 The planted layout fault ties the row-end dummies to a neighbouring drain,
 which LVS reports.
@@ -225,7 +225,7 @@ Both halves are about 36 times over the budget, and the devices alone about
 (84 to 91 fF at 1.5 nA), the copy diodes (88 to 95 fF at 3.1 nA) and the pfet
 mirror gates (48 fF at 1.3 to 1.5 nA). The budget needs the copy chains at a
 multiple of the state current, which the cells do not have yet. The level
-branches of commit 2facf31 replace those nodes with three at 8 to 16 Io a
+branches of commit c6d1a3d replace those nodes with three at 8 to 16 Io a
 branch, which the design failure notes (entry 35) estimate at about 0.04 a
 loop before wiring, five times the budget. `make inner-nodes` has not been
 run on them.

@@ -551,37 +551,48 @@ part by ideal sources in a scratch copy and was never committed.
 | 5 | commit 7eaeff3: 4a, MIM 26, IQ floor string of 26 units | 2.53 | 57.6 | 4.63 | 0.81 | 1.15 | 3.27 |
 | 6 | commit df629fb: XLS copies XPF's current (entry 32), MIM 23.8, 22 units | 2.53 | 56.7 | 4.88 | 0.754 | 1.17 | 3.11 |
 | 7 | commit d2ddf63: sink cascodes gated by nio, vcc and vpc ports dropped | 2.53 | 56.7 | 4.87 | 0.755 | 1.18 | 3.11 |
+| 8 | g = 12 Io, MIM 22.8 | 2.14 | 50.2 | 4.19 | 0.718 | -0.02 | 3.07 |
+| 8a | g = 10 Io, MIM 22.0, floor string of 28 units | 2.46 | 54.5 | 4.63 | 0.732 | 0.43 | 3.20 |
+| 8b | commit c6d1a3d: g = 9 Io, MIM 22.4, floor string of 27 units | 2.55 | 56.1 | 4.80 | 0.742 | 0.77 | 3.19 |
+| 8c | 8b with the damping sinks at 0.95/4 (0.96 of the IQ line diode) | 2.61 | 56.4 | 4.84 | 0.775 | 0.97 | 3.38 |
+| 8d | 8b with the damping sinks at 0.98/4 (0.985), ss_cold | 2.29 | 54.6 | 4.64 | 0.734 | 0.93 | 3.37 |
 
 The diagnostics place the rest of the compression in the biquads themselves:
 an ideal splitter or output stage moves it by at most 0.25 dB. Level current
 did most for selectivity (q10_qmax 3.05 at 4 Io, 4.45 at 8 Io), and g did most
-for compression (4.0 dB at 2 Io, 2.9 at 4 Io, 1.4 at 8 Io), so we took g =
-8 Io in every section, against the expected smaller g in front. A larger g
+for compression (4.0 dB at 2 Io, 2.9 at 4 Io, 1.4 at 8 Io), so g rose in
+every section alike, against the expected smaller g in front. A larger g
 raises the quiescent states, and with them the charging devices' common terms
 against IQ, so the centre frequency and the maximum-Q peak fall as g rises
 (attempts 4 and 4a). The MIM and the IQ floor string set them back: C is the
-MIM at 23.8 um square (1.13 pF) plus the device load on each capacitor node,
-Io stays 1.5 nA, and the floor string of 22 units sets Q at the maximum. A g
+MIM at 22.4 um square (1.00 pF) plus the device load on each capacitor node,
+Io stays 1.5 nA, and the floor string of 27 units sets Q at the maximum. A g
 that differs between sections detunes them (attempt 4c). The stacks of
 series units for g keep seven inner nodes on each cross sink at the
 sink's current, which the budget of entry 35 counts. One long device in their
 place gave 3.05 dB against 1.41 (attempt 4b), because at 8/16 it leaves weak
 inversion at the on half's 50 nA.
 
-At commit 2facf31 (attempt 7 with 2/1 level source cascodes, entry 35) the
-nominal runs read:
+Compression fell with g to -0.02 dB at 12 Io, while q10_q1, cf_q1 and the
+peak fell with it, so we took g = 9 Io (attempt 8b), the largest that keeps
+q10_q1 over 0.74. A smaller damping sink raises q10_q1 but brings the
+compression back over 1 dB at ss_cold (8c), and at 0.98/4 q10_q1 at ss_cold
+fell instead of rising (8d), so the damping sinks stay 1/4. At commit c6d1a3d
+the nominal runs read:
 
 | Corner | cf_q1, kHz | peak_qmax, dB | q10_qmax | q10_q1 | Compression, dB | THD, % |
 |---|---|---|---|---|---|---|
-| tt | 2.53 | 56.67 | 4.87 | 0.754 | 1.18 | 3.11 |
-| ss_cold | 2.26 | 55.23 | 4.71 | 0.752 | 1.39 | 3.35 |
-| ff_hot | 2.82 | 56.47 | 4.95 | 0.754 | 0.99 | 2.70 |
+| tt | 2.55 | 56.06 | 4.80 | 0.742 | 0.77 | 3.19 |
+| ss_cold | 2.30 | 54.71 | 4.65 | 0.741 | 0.98 | 3.41 |
+| ff_hot | 2.83 | 55.60 | 4.84 | 0.7397 | 0.60 | 2.79 |
 
-Compression stays open at tt and ss_cold by 0.2 and 0.4 dB, and the THD at
-Q=1 and 200 nA is near 3%, above the 1 to 2% aimed at. With the 2P1Z
-extracted from its new layout, testmode at tt reads cf_q1 2.46 kHz, a peak of
-54.7 dB and q10_qmax 4.10, so the drawn cell's wiring takes q10_qmax under
-its 4.5 floor.
+Every project row is met at nominal except q10_q1 at ff_hot, which misses
+0.74 by 0.0003, and there is no margin on q10_q1 or on compression at
+ss_cold. The THD at Q=1 and 200 nA is near 3%, above the 1 to 2% aimed at.
+With the 2P1Z extracted from its layout at commit 2facf31 (g = 8 Io), testmode
+at tt read cf_q1 2.46 kHz, a peak of 54.7 dB and q10_qmax 4.10, so the drawn
+cell's wiring takes q10_qmax under its 4.5 floor. That run was not repeated at
+commit c6d1a3d.
 
 **32. The Io diode as a difference of two currents** (compression_q1 and
 cf_q1, attempt 4). In attempts 1 to 3 of entry 31, XND took what the source
@@ -613,22 +624,23 @@ at 0.22 V of VGS at tt, and every section peaks within 5% of the others.
 
 **35. Headroom and inner nodes of the new core** (estimate). At ss_cold,
 1.62 V and 0 C, with a 200 nA peak tone at the Q=1 centre frequency, the
-transient of commit d2ddf63 reads the following in LP1 (LP3 and the 2P1Z
-agree within 10 mV). The floor is the instant the same node is lowest.
+transient of the cells of commit c6d1a3d reads the following, the lowest of
+LP1, LP3 and the 2P1Z over both states of the upper half. The floor is the
+instant the same node is lowest.
 
 | Path | VDS at the state's peak, V | VDS at the off half's floor, V |
 |---|---|---|
-| capacitor node itself | 0.418 | 0.226 |
+| capacitor node itself | 0.418 | 0.233 |
 | XHS, level source (16 Io) | 0.301 | 0.309 |
-| XHC, its cascode | 0.104 | 0.257 |
-| XPF, follower (source to drain) | 0.942 | 0.752 |
-| XLS, level sink (8 Io) | 0.673 | 0.486 |
-| XMI, XMX and XM2, charging devices | 0.547 | 0.474 |
-| XMIC, XMXC and XM2C, their cascodes | 0.586 | 0.804 |
-| XQ, damping sink | 0.174 | 0.170 |
-| XQC, its cascode | 0.243 | 0.056 |
-| XX, top of the cross stack | 0.221 | 0.100 |
-| XXC, its cascode | 0.186 | 0.118 |
+| XHC, its cascode | 0.104 | 0.252 |
+| XPF, follower (source to drain) | 0.942 | 0.759 |
+| XLS, level sink (8 Io) | 0.674 | 0.493 |
+| XMI, XMX and XM2, charging devices | 0.547 | 0.478 |
+| XMIC, XMXC and XM2C, their cascodes | 0.588 | 0.791 |
+| XQ, damping sink | 0.174 | 0.171 |
+| XQC, its cascode | 0.243 | 0.063 |
+| XX, top of the cross stack | 0.219 | 0.103 |
+| XXC, its cascode | 0.189 | 0.122 |
 
 Every source and sink keeps 0.1 V. The level source cascode XHC was first
 4/1 (0.09 V at the peak) and then 8/1 at commit f98d68e, which made it worse
@@ -636,8 +648,8 @@ Every source and sink keeps 0.1 V. The level source cascode XHC was first
 0.104 V. The cascodes on the damping sinks run out
 of room at the floor and pass the sink's current in triode there, which leaves
 the sink itself at 0.17 V. The worst row is the cross stack at the floor, where
-its top node sits at exactly 0.100 V. With g = 8 Io the off half's nodes stay
-above 0.22 V at ss_cold, against about 0.0 V at g = Io in attempt 1.
+its top node sits at 0.103 V. With g = 9 Io the off half's nodes stay above
+0.23 V at ss_cold, against about 0.0 V at g = Io in attempt 1.
 
 The inner nodes of one level branch, estimated as in entry 22 with the
 branch's own wells counted (p-well of XND and n-wells of XPF and XPD, about
@@ -654,13 +666,15 @@ A loop passes two branches, so it sums to about 0.04, five times the 1/130
 budget, before wiring. The stacked cross sinks and the sink cascodes add
 nodes at the sink's own current, which this estimate leaves out. The budget
 needs fewer wells on the follower nodes or more branch current, which the
-power row allows only in part: the channel draws 500 nA from VDD at rest
-(0.90 uW at 1.8 V, quiescent bench at tt).
+power row allows only in part: the channel draws from VDD at rest
+(507 nA, 0.91 uW at 1.8 V, quiescent bench at tt on commit c6d1a3d).
 
 **36. Maximum-Q peak over mismatch** (peak_qmax, open after attempt 4).
-At commit 2facf31 the five fixed-seed samples
-at tt read a peak of 53.0, 50.8, 47.9, 47.3 and 55.3 dB with q10_qmax 4.09,
-3.77, 2.59, 3.19 and 4.51, so three peaks fall under 53 dB. The copies before
+At commit c6d1a3d the five fixed-seed samples
+at tt read a peak of 55.2, 46.7, 56.1, 47.6 and 51.9 dB with q10_qmax 4.45,
+3.10, 4.78, 2.74 and 3.96 and q10_q1 0.617, 0.692, 0.693, 0.611 and 0.798, so
+three peaks fall under 53 dB and four q10_q1 under 0.74. At commit 2facf31
+(g = 8 Io) they read 53.0, 50.8, 47.9, 47.3 and 55.3 dB. The copies before
 the level copy of entry 32 read 35.4 to 46.2 dB. One deliberate step at a time, on one
 device kind of every upper half by about one sigma of its current as a width
 step, at tt (testmode bench on copies of commit d2ddf63, nominal otherwise):

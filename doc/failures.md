@@ -589,10 +589,9 @@ the nominal runs read:
 Every project row is met at nominal except q10_q1 at ff_hot, which misses
 0.74 by 0.0003, and there is no margin on q10_q1 or on compression at
 ss_cold. The THD at Q=1 and 200 nA is near 3%, above the 1 to 2% aimed at.
-With the 2P1Z extracted from its layout at commit 2facf31 (g = 8 Io), testmode
-at tt read cf_q1 2.46 kHz, a peak of 54.7 dB and q10_qmax 4.10, so the drawn
-cell's wiring takes q10_qmax under its 4.5 floor. That run was not repeated at
-commit c6d1a3d.
+With the 2P1Z extracted from its layout at commit c6d1a3d, testmode at tt
+reads cf_q1 2.49 kHz, a peak of 54.1 dB, q10_qmax 4.03 and q10_q1 0.746, so
+the drawn cell's wiring takes q10_qmax under its 4.5 floor.
 
 **32. The Io diode as a difference of two currents** (compression_q1 and
 cf_q1, attempt 4). In attempts 1 to 3 of entry 31, XND took what the source

@@ -33,11 +33,11 @@ Xbias vbias 0 ibias pio nio ibsig ibdet vcc vpc casb ronzgf_bias
 Vsplit_vdd vdd vsplit 0
 Xsplit vsplit 0 iin ibsig in_u in_l 0 pio nio ronzgf_splitter
 Vlp_vdd vdd vlp 0
-Xlp1 vlp 0 in_u in_l s1_u s1_l iq_u iq_l pio nio ronzgf_biquad_lp
-Xlp2 vlp 0 s1_u s1_l s2_u s2_l iq_u iq_l pio nio ronzgf_biquad_lp
-Xlp3 vlp 0 s2_u s2_l s3_u s3_l iq_u iq_l pio nio ronzgf_biquad_lp
+Xlp1 vlp 0 in_u in_l s1_u s1_l iq_u iq_l pio nio vcc vpc ronzgf_biquad_lp
+Xlp2 vlp 0 s1_u s1_l s2_u s2_l iq_u iq_l pio nio vcc vpc ronzgf_biquad_lp
+Xlp3 vlp 0 s2_u s2_l s3_u s3_l iq_u iq_l pio nio vcc vpc ronzgf_biquad_lp
 Vbp_vdd vdd vbp 0
-Xbp vbp 0 s3_u s3_l bp_u bp_l iq_u iq_l pio nio ronzgf_biquad_2p1z
+Xbp vbp 0 s3_u s3_l bp_u bp_l iq_u iq_l pio nio vcc vpc ronzgf_biquad_2p1z
 Vout_vdd vdd vout_stage 0
 Xout vout_stage 0 bp_u bp_l chan det pio nio vcc ronzgf_output
 Vagc_vdd vdd vagc 0

@@ -5,10 +5,10 @@ Xbias VDD VSS IBIAS pio nio ibsig ibdet vcc vpc casb ronzgf_bias
 
 * signal path
 Xsplit VDD VSS IIN ibsig in_u in_l VSS pio nio ronzgf_splitter
-Xlp1 VDD VSS in_u in_l s1_u s1_l iq_u iq_l pio nio ronzgf_biquad_lp
-Xlp2 VDD VSS s1_u s1_l s2_u s2_l iq_u iq_l pio nio ronzgf_biquad_lp
-Xlp3 VDD VSS s2_u s2_l s3_u s3_l iq_u iq_l pio nio ronzgf_biquad_lp
-Xbp VDD VSS s3_u s3_l bp_u bp_l iq_u iq_l pio nio ronzgf_biquad_2p1z
+Xlp1 VDD VSS in_u in_l s1_u s1_l iq_u iq_l pio nio vcc vpc ronzgf_biquad_lp
+Xlp2 VDD VSS s1_u s1_l s2_u s2_l iq_u iq_l pio nio vcc vpc ronzgf_biquad_lp
+Xlp3 VDD VSS s2_u s2_l s3_u s3_l iq_u iq_l pio nio vcc vpc ronzgf_biquad_lp
+Xbp VDD VSS s3_u s3_l bp_u bp_l iq_u iq_l pio nio vcc vpc ronzgf_biquad_2p1z
 Xout VDD VSS bp_u bp_l chan det pio nio vcc ronzgf_output
 
 * AGC loop

@@ -1,121 +1,96 @@
 * ronzgf_biquad_2p1z: Class-AB log-domain two-pole, one-zero biquad
-.subckt ronzgf_biquad_2p1z VDD VSS in_u in_l bp_u bp_l iq_u iq_l pio nio
+.subckt ronzgf_biquad_2p1z VDD VSS in_u in_l bp_u bp_l iq_u iq_l pio nio vcc vpc
 
-* Each state reaches the gates that need it through a level branch at 8 Io: a
-* pfet follower up from the capacitor node, an nfet diode at Io a unit and a
-* matched pfet diode back down. So no node but the capacitors carries a
-* state-dependent current. The cross sinks carry the other half's state over
-* nine (g = 9 Io), which keeps the half that is off from collapsing to pA.
-* The sinks on the capacitor nodes are cascoded from nio, one nfet VGS up, so
-* they keep their VDS while a node is high and fall back to a plain sink when
-* the node is low.
+* Translinear devices are nfet_01v8_lvt 4/4, so a state is x = Is*exp(V/(n*VT))
+* of its capacitor node. A device whose source is not VSS sits in its own
+* p-well (deep n-well) with body tied to source. Each state is copied through
+* a pfet mirror into a diode at VSS and level shifted by VGS(Io) there, so no
+* bias current returns through a capacitor node, where any error would add
+* to IQ. Devices that run at a high VDS are cascoded from the vcc and vpc
+* lines that ronzgf_bias shares among the cells, so DIBL is the same at every
+* supply, and are drawn 3.3 (nfet) or 3.7 (pfet) wide to cancel what DIBL
+* adds at those fixed VDS. The cross-coupling sinks are drawn
+* like the charging devices, because the differential damping is IQ only while
+* both have the same slope factor. A 4 wide sink against 3.3 wide charging
+* devices took about a quarter of the damping away. Wire estimates are 4 um2
+* of extra drain area.
 
 * upper state 1
-XMIU miu in_u bp_u bp_u sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8/2: weak inversion to 0.4 uA, 4% a sigma
-XMICU VDD hu1 miu miu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ gate on the state's own level branch, VDS near 0.5 V
-XMXU mxu out_l bp_u bp_u sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMXCU VDD hu1 mxu mxu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XQU qu1 iq_u VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the IQ line diode
-XQCU bp_u nio qu1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58
-XXU1A xu1_0 bp_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 9 in series carry the other state over 9
-XXU1B xu1_1 bp_l xu1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1C xu1_2 bp_l xu1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1D xu1_3 bp_l xu1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1E xu1_4 bp_l xu1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1F xu1_5 bp_l xu1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1G xu1_6 bp_l xu1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1H xu1_7 bp_l xu1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1I xu1 bp_l xu1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXCU1 bp_u nio xu1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
-XCAPU1 bp_u VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XMIU miu in_u bp_u bp_u sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XMICU VDD vcc miu VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XMXU mxu out_l bp_u bp_u sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XMXCU VDD vcc mxu VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XQU bp_u iq_u VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
+XXU1 bp_u bp_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XCAPU1 bp_u VSS sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 
-* upper state 1 level, V(state) + VGS(Io) at 8 Io
-XPFU1 ru1 bp_u fu1 fu1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
-XRDU1 ru1 ru1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
-XNDU1 hu1 hu1 fu1 fu1 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSU1 su1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
-XHCU1 hu1 pio su1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps XND's share off the level's swing
-XPDU1 lu1 lu1 hu1 hu1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
-XLSU1 lu1 ru1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
+* upper state 1 copy and level shift
+XRU1 ru1 bp_u VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XRCU1 pu1 vcc ru1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPDU1 pu1 pu1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XPCU1 cu1 pu1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.7 l=2 as=1.07 ad=1.07 ps=7.98 pd=7.98
+XPCCU1 du1 vpc cu1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDU1 du1 du1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XPU1 lu1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
+XLU1 lu1 lu1 du1 du1 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSU1 du1 nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * upper state 2
-XM2U m2u lu1 gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XM2CU VDD hu2 m2u m2u sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XXU2A xu2_0 gl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 9 in series carry the other state over 9
-XXU2B xu2_1 gl2 xu2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2C xu2_2 gl2 xu2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2D xu2_3 gl2 xu2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2E xu2_4 gl2 xu2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2F xu2_5 gl2 xu2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2G xu2_6 gl2 xu2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2H xu2_7 gl2 xu2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2I xu2 gl2 xu2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXCU2 gu2 nio xu2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
-XCAPU2 gu2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XZU zu in_l gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ Io/10 against the 8/2 charging devices
-XZCU VDD hu2 zu zu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM2U m2u lu1 gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XM2CU VDD vcc m2u VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XXU2 gu2 gl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=4.957 ps=7.18 pd=11.18
+XCAPU2 gu2 VSS sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 
-* upper state 2 level, the output
-XPFU2 ru2 gu2 fu2 fu2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
-XRDU2 ru2 ru2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
-XNDU2 hu2 hu2 fu2 fu2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSU2 su2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
-XHCU2 hu2 pio su2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps XND's share off the level's swing
-XPDU2 out_u out_u hu2 hu2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
-XLSU2 out_u ru2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
+* upper state 2 copy and level shift
+XRU2 ru2 gu2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XRCU2 pu2 vcc ru2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPDU2 pu2 pu2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XPCU2 cu2 pu2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.7 l=2 as=1.07 ad=1.07 ps=7.98 pd=7.98
+XPCCU2 du2 vpc cu2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDU2 du2 du2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XPU2 out_u pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
+XLU2 out_u out_u du2 du2 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSU2 du2 nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * lower state 1
-XMIL mil in_l bp_l bp_l sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8/2: weak inversion to 0.4 uA, 4% a sigma
-XMICL VDD hl1 mil mil sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ gate on the state's own level branch, VDS near 0.5 V
-XMXL mxl out_u bp_l bp_l sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMXCL VDD hl1 mxl mxl sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XQL ql1 iq_l VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the IQ line diode
-XQCL bp_l nio ql1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58
-XXL1A xl1_0 bp_u VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 9 in series carry the other state over 9
-XXL1B xl1_1 bp_u xl1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1C xl1_2 bp_u xl1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1D xl1_3 bp_u xl1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1E xl1_4 bp_u xl1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1F xl1_5 bp_u xl1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1G xl1_6 bp_u xl1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1H xl1_7 bp_u xl1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1I xl1 bp_u xl1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXCL1 bp_l nio xl1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
-XCAPL1 bp_l VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XMIL mil in_l bp_l bp_l sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XMICL VDD vcc mil VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XMXL mxl out_u bp_l bp_l sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XMXCL VDD vcc mxl VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XQL bp_l iq_l VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
+XXL1 bp_l bp_u VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XCAPL1 bp_l VSS sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 
-* lower state 1 level, V(state) + VGS(Io) at 8 Io
-XPFL1 rl1 bp_l fl1 fl1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
-XRDL1 rl1 rl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
-XNDL1 hl1 hl1 fl1 fl1 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSL1 sl1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
-XHCL1 hl1 pio sl1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps XND's share off the level's swing
-XPDL1 ll1 ll1 hl1 hl1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
-XLSL1 ll1 rl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
+* lower state 1 copy and level shift
+XRL1 rl1 bp_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XRCL1 pl1 vcc rl1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPDL1 pl1 pl1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XPCL1 cl1 pl1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.7 l=2 as=1.07 ad=1.07 ps=7.98 pd=7.98
+XPCCL1 dl1 vpc cl1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDL1 dl1 dl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XPL1 ll1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
+XLL1 ll1 ll1 dl1 dl1 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSL1 dl1 nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * lower state 2
-XM2L m2l ll1 gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XM2CL VDD hl2 m2l m2l sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XXL2A xl2_0 gu2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 9 in series carry the other state over 9
-XXL2B xl2_1 gu2 xl2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2C xl2_2 gu2 xl2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2D xl2_3 gu2 xl2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2E xl2_4 gu2 xl2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2F xl2_5 gu2 xl2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2G xl2_6 gu2 xl2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2H xl2_7 gu2 xl2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2I xl2 gu2 xl2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXCL2 gl2 nio xl2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
-XCAPL2 gl2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XZL zl in_u gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ Io/10 against the 8/2 charging devices
-XZCL VDD hl2 zl zl sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM2L m2l ll1 gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XM2CL VDD vcc m2l VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XXL2 gl2 gu2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=4.957 ps=7.18 pd=11.18
+XCAPL2 gl2 VSS sky130_fd_pr__cap_mim_m3_1 w=26.7 l=26.7
 
-* lower state 2 level, the output
-XPFL2 rl2 gl2 fl2 fl2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
-XRDL2 rl2 rl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
-XNDL2 hl2 hl2 fl2 fl2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSL2 sl2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
-XHCL2 hl2 pio sl2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps XND's share off the level's swing
-XPDL2 out_l out_l hl2 hl2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
-XLSL2 out_l rl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
+* lower state 2 copy and level shift
+XRL2 rl2 gl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.3 l=4 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XRCL2 pl2 vcc rl2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPDL2 pl2 pl2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XPCL2 cl2 pl2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.7 l=2 as=1.07 ad=1.07 ps=7.98 pd=7.98
+XPCCL2 dl2 vpc cl2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XDL2 dl2 dl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=5.16 ps=8.58 pd=12.58
+XPL2 out_l pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58
+XLL2 out_l out_l dl2 dl2 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XSL2 dl2 nio VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* zero at w0/10: the other half's input charges state 2 through a device of
+* 1/10 the strength, giving the term IZ*u/x2 with IZ = Io/10
+XZU VDD in_l gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=0.8 l=10 as=0.23 ad=0.23 ps=2.18 pd=2.18
+XZL VDD in_u gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=0.8 l=10 as=0.23 ad=0.23 ps=2.18 pd=2.18
 .ends

@@ -30,30 +30,20 @@ IIN ----->| splitter |==>| LP 1 |==>| LP 2 |==>| LP 3 |==>|  2P1Z  |==>| output 
 Each biquad half holds two states on MIM capacitors. A state current is
 x = Is exp(V/(n VT)) of its capacitor node, read by lvt devices whose source
 is at VSS. A capacitor node is charged by lvt devices whose source is that
-node, so each charging current is Io u/x, and it is discharged by IQ and by
-the other half's matching state over nine, read straight from the other
-capacitor node. That realises the Class-AB state
+node, so each charging current is Io u/x, and it is discharged by IQ and by a
+copy of the other half's matching state. That realises the Class-AB state
 equations of "A Biomimetic, 4.5 uW, 120+dB, Log-domain Cochlea Channel with
 AGC" (section V.A), with w0 = Io/(n C VT) and Q = Io/IQ.
 
-A charging gate needs V(x) + VGS(Io). Each state reaches it through a level
-branch whose every node runs at a constant 8 Io: a pfet follower lifts the
-capacitor node by its VSG, an nfet diode of eight charging units adds
-VGS(Io), and a matched pfet diode takes the VSG back down. The follower's
-drain current is copied into the level node's sink, so the pfet diode carries
-exactly the follower's current and the nfet diode takes half of one cascoded
-source. No node but the capacitors carries a state-dependent current, and no
-bias current returns through a capacitor node. Each charging device sits
-under a cascode whose gate is the middle node of its own state's branch, so
-its VDS stays near 0.5 V whatever the state does. The damping and cross sinks
-hang from the capacitor nodes through cascodes gated by nio, which hold their
-VDS while a node is high and pass the current in triode when it is low. The
-cross sinks are nine units in series (g = 9 Io), which keeps the half that is
-off above about 0.2 V at ss_cold with a 200 nA peak. Between filter sections
-the halves travel as the level voltages. The translinear unit is the lvt nfet
-8/2, which keeps 84% of its log slope at 0.4 uA, and the splitter and the
-output readers use it too. Translinear devices whose source is not at VSS sit
-in their own p-well with body tied to source.
+A charging gate needs VGS(x) + VGS(Io). We copy each state through a pfet
+mirror into a diode at VSS and stack a VGS(Io) level diode on that copy, so no
+bias current ever returns through a capacitor node. Devices that run at a
+high VDS are cascoded so that DIBL does not follow the supply, and their
+gates share the cascode lines vcc, vpc and casb of ronzgf_bias, so every
+section sees one bias. Between filter sections the halves travel as these level-shifted
+voltages, which is exactly what a current fed into a diode would give,
+without the mirror. Translinear devices whose source is not at VSS sit in
+their own p-well with body tied to source.
 
 The input splitter is a geometric-mean splitter (section V.B of the same
 paper), Iu Il = Ib^2 with Iu - Il = Iin. The AGC copies a tenth of the output
@@ -86,8 +76,8 @@ extracted from its layout. Each figure names the run that gave it.
 | Quantity | Value | Source |
 |---|---|---|
 | Io | 1.5 nA, PTAT, one pio unit (pfet 1/4) | IBIAS, mirrored in ronzgf_bias |
-| C per integrating node | 1.00 pF MIM (22.4 x 22.4 um) plus the device load | cells |
-| IZ | Io/10, a 1.12/2 charging device against 8/2 (0.098 at tt) | device ratio |
+| C per integrating node | 1.44 pF MIM (26.7 x 26.7 um), 1.69 to 1.70 pF with device and wire load in the extracted 2P1Z | `make inner-nodes` on commit 9d3cdc6 |
+| IZ | Io/10, a 0.8/10 charging device against 3.3/4 | device ratio |
 | CF at Q=1 | 2.75 kHz | testmode bench on commit 55b6d4c, cf_q1_khz |
 | Qmax | test-mode peak 56.8 dB at 3.34 kHz, IQ floor about 0.2 nA | testmode bench on commit 55b6d4c, peak_qmax_db |
 | Qmin | closed-loop gain -0.86 dB at 100 nA | agc_gain bench in the CI run of commit 5d1b2de, gain_100na_db |
@@ -203,13 +193,11 @@ diagonal. Every terminal goes up on metal 2 to one metal-3 track a net.
 
 ![2P1Z biquad layout](doc/ronzgf_biquad_2p1z.png)
 
-The picture is generated from the GDS by `make layout-png`, and shows the
-cell before the level branches. The cells of commit c6d1a3d draw as 92 devices
-in 106,920 um2, which pass DRC (KLayout and Magic) and LVS in
-signoff/ronzgf_biquad_2p1z.toml with cf_2p1z at 3.21, 3.20 and 3.06 kHz at
-tt, ss_cold and ff_hot, and every channel bench simulates their C extraction.
-The planted layout fault ties the row-end dummies to a neighbouring drain,
-which LVS reports.
+The picture is generated from the GDS by `make layout-png`. The cell is
+30,205 um2, passes DRC (KLayout and Magic) and LVS in
+signoff/ronzgf_biquad_2p1z.toml, and every channel bench simulates its C
+extraction. The planted layout fault ties the row-end dummies to a
+neighbouring drain, which LVS reports.
 
 Each loop's inner nodes (level nodes, mirror gates, copy diodes and cascode
 sources) are held to a budget of 1/130 for the sum of (Cn/C)(Io/In).
@@ -224,11 +212,7 @@ Both halves are about 36 times over the budget, and the devices alone about
 24 times. The largest terms are the level nodes and the output level nodes
 (84 to 91 fF at 1.5 nA), the copy diodes (88 to 95 fF at 3.1 nA) and the pfet
 mirror gates (48 fF at 1.3 to 1.5 nA). The budget needs the copy chains at a
-multiple of the state current, which the cells do not have yet. The level
-branches of commit c6d1a3d replace those nodes with three at 8 to 16 Io a
-branch, which the design failure notes (entry 35) estimate at about 0.04 a
-loop before wiring, five times the budget. `make inner-nodes` has not been
-run on them.
+multiple of the state current, which the cells do not have yet.
 
 ## Results
 

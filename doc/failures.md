@@ -524,6 +524,11 @@ are not. Once they are, the compression law drops out of the model.
 
 ## Core rebuild
 
+The level-branch core of entries 31 to 36 was built and run on its own
+commits (7eaeff3 to c6d1a3d), which stay in the history. The cells in cells/
+are still the copy-chain core of commit 72611bd, because the new core does
+not yet fit the sign-off's CPU budget or the closed-loop rows (entry 37).
+
 **31. Level branches in place of the copy chains** (compression_q1, q10_qmax,
 q10_q1 and peak_qmax, attempt 4 of each). The copy chains of entries 21, 22
 and 29 are gone. Each state now reaches the gates that need it through a level
@@ -726,3 +731,54 @@ left at 8/2) cut the peak's sigma over the same five samples from 3.4 to
 1.3 dB, but its four times larger gates halved cf_q1 (1.26 kHz) and dropped
 the nominal peak to 48.2 dB. So area is the lever, and it has to come with a
 retuned C and IQ floor and with the inner-node cost of entry 35.
+
+**37. The level-branch core is not in the cells yet** (CPU time, gain_drop,
+startup, power, attempt 1). Commit c6d1a3d meets compression_q1, q10_qmax
+and peak_qmax at nominal in test mode, but the closed loop and the sign-off's
+time were not ready for it. Runs of `signoff sim ... --schematic` on copies of
+the tree:
+
+| Run | Figures |
+|---|---|
+| 7eaeff3 with the old AGC law, tt | gain_50pa 44.25 dB, gain_100pa 40.43 dB, gain_100na 6.93 dB, gain_drop 33.50 dB, function 22.09 dB, power 0.968 uW |
+| 7eaeff3 with the old AGC law, ff_hot | gain_drop 29.47 dB (limit 30), startup 20.92 ms (limit 20), noise 17.1 pA (stretch, 10), psr 0.93 to 6.75 pA over 20 samples |
+| 7eaeff3 with g = Io in the low-pass sections and 8 Io in the 2P1Z | tt: cf_q1 3.28 kHz, peak_qmax 52.7 dB, q10_qmax 3.93, compression 4.10 dB; ff_hot: noise 7.81 pA, startup 24.2 ms |
+| the same with g = 2 Io in the low-pass sections | tt: cf_q1 3.16 kHz, peak_qmax 54.8 dB, q10_qmax 4.03, compression 3.52 dB; ff_hot: noise 9.58 pA, startup 24.5 ms |
+| c6d1a3d with the old AGC law, thd bench at tt, nominal | THD 7.16% at the Q=1 centre frequency (gain +4.69 dB) and 6.40% at the maximum-Q one (+1.53 dB), against 7.16% and 5.75% (-3.02 and -5.43 dB) on 72611bd |
+| quiescent bench at tt, c6d1a3d | 507 nA from VDD (0.91 uW), against 171 nA on 72611bd |
+
+The start-up at ff_hot shows the loop's new task plainly. With a 1 nA tone the
+uncompressed maximum-Q filter rings to about 600 nA for 7 ms after the supply
+ramp, and the detector then takes until 21 ms to bring the output within 1 dB
+of its 60 nA. A smaller g in front cut the noise as the architecture expects,
+but cost 2.7 to 3.3 dB of compression, so g per section has to be weighed
+with the AGC law and the power row together.
+
+CPU time decides when the core can land. Runs side by side on one machine,
+user plus sys: the compression bench at tt took 58.8 s on 72611bd against
+91.5 s on 7eaeff3, and the thd bench at tt 158.8 s against 314.7 s on
+c6d1a3d. The sign-off took 129 to 141 CPU-minutes on the landed core against
+a budget of 150, so twice the cost per time point would put it near 250 and
+past the 120 minutes that CI allows on two cores. The MOSFET count of the
+channel went from 440 to about 586, and 144 of them are the cross-coupling
+stacks of nine units in series. The stacks keep the cross term on the state
+readers' own law, which one long device does not (entry 31, attempt 4b).
+Fewer, narrower units hold the ratio about as well. On a DC bench with 0.3 V
+across each stack and the gate swept from 0.1 to 0.45 V (45 pA to 1 uA in one
+unit at tt), the ratio of one 8/2 unit's current to the stack's current:
+
+| Stack | tt, 27 C | ff, 70 C |
+|---|---|---|
+| nine 8/2 units in series | 8.11 to 8.83 | 8.07 to 8.95 |
+| four 4/2 units | 7.88 to 8.68 | 7.81 to 8.62 |
+| four 3.5/2 units | 9.50 to 10.29 | not run |
+| three 2.67/2 units | 9.93 to 10.89 | 9.30 to 9.98 |
+| one 4/18 device | 10.47 to 11.93 | 11.38 to 13.07 |
+
+Four units of 3.5/2 in the cells of c6d1a3d cut the compression bench's CPU
+from 143 to 112 s, but moved cf_q1 to 3.80 kHz and compression to 2.28 dB at
+tt, which was not traced further. The next steps, in order: the cross stacks
+and the level branches in fewer devices until a whole-channel bench costs no
+more than on 72611bd, then the AGC law on that core (entry 40 on), then
+power and noise with g per section.
+

@@ -782,3 +782,65 @@ and the level branches in fewer devices until a whole-channel bench costs no
 more than on 72611bd, then the AGC law on that core (entry 40 on), then
 power and noise with g per section.
 
+
+**38. What the copy chains cost, on our own runs** (compression_q1, q10_qmax).
+Scratch copies of commit 72611bd with parts replaced by ideal elements, never
+committed, run with `signoff sim ... testmode compression --schematic
+--samples 0` at tt. Buffer: a unity controlled source from each capacitor
+node to its copy node, with the reader, the pfet mirror and the copy diode
+removed. Level: the level node as V(state) plus the voltage of an lvt 4/4
+diode fed from a pio unit, in the biquads and the splitter. Weak: the
+charging devices, cross sinks, zero devices, splitter devices and output
+readers as I = 5.80e-13 A exp(VGS/(1.215 VT)) (fitted to the kit's 4/4 at tt),
+the splitter's pfet mirror an ideal copy, the damping sinks ideally
+cascoded. Moderate: the same devices on an EKV law with a specific current of
+308 nA for a 4/4. Drain: the weak law times exp(0.29/V (VDS - 0.3 V)) and
+the saturation factor. The last three were also run with the law scaled by
+each device's drawn W/L (3.3/4 devices at 0.825 of a 4/4).
+
+| Variant | Compression, dB | THD at 200 nA, % | q10_q1 | q10_qmax | peak_qmax, dB | cf_q1, kHz |
+|---|---|---|---|---|---|---|
+| as landed | 10.96 | 3.25 | 0.782 | 2.77 | 56.5 | 2.81 |
+| buffer | 2.70 | 5.27 | 0.757 | 3.41 | 48.9 | 3.05 |
+| buffer and level | 2.17 | 3.89 | 0.736 | 4.26 | 47.2 | 2.92 |
+| and weak law, drawn W/L | 0.02 | 0.24 | 0.754 | 6.52 | 61.2 | 3.24 |
+| and moderate law, drawn W/L | -0.81 | 5.51 | 0.756 | 5.90 | 57.8 | 3.14 |
+| and drain conductance, drawn W/L | 1.91 | 0.60 | 0.816 | 6.87 | 60.5 | 3.74 |
+| weak law, one Is for every device | -0.01 | 0.28 | 0.967 | 7.92 | 67.8 | 4.39 |
+| the same, splitter as drawn | -5.70 | 0.21 | 0.966 | 7.89 | 68.9 | 4.39 |
+| the same, output readers as drawn | 5.65 | 6.67 | 0.975 | 7.75 | 67.5 | 4.38 |
+
+The first three rows repeat the architecture's table within 0.1 dB and 0.15
+points. The ideal-law rows agree only with the law scaled by drawn W/L, which
+lowers Io by 0.825, and their THD depends on which parts stay transistors.
+Two facts steered the rebuild: the chains cost 8.3 of the 11 dB, and an ideal
+core is only linear when the splitter and the output readers follow the same
+law as the loops, so they took the core's 8/2 unit too (entry 31).
+
+**39. The state equations against g** (compression_q1, thd_200na). `make
+state-equations` solves the four sections with the splitter (Ib = 3 nA,
+Io = 1.5 nA, f0 = 3.73 kHz) for g = K Io, trapezoidal with Newton for the
+output and BDF2 in log coordinates for the floors, and fails if the output's
+THD with no error passes 1e-6 or halving the step moves a floor by more than
+1%. The output's THD is 6e-12 at every K. The lowest state of each section
+at Q=1 and 200 nA peak, and at Q=5 and 20 nA peak, in pA:
+
+| K by section | Q=1, 200 nA | Q=5, 20 nA | States at rest, Q=1, sum of 16, nA |
+|---|---|---|---|
+| 1, 1, 1, 1 | 12.6, 11.1, 9.65, 8.75 | 25.1, 4.63, 0.899, 0.181 | 26.1 |
+| 2, 2, 2, 2 | 51.4, 45.1, 39.4, 36.6 | 106, 19, 3.62, 0.73 | 48.5 |
+| 4, 4, 4, 4 | 191, 184, 161, 155 | 442, 78.9, 14.7, 2.96 | 91.7 |
+| 8, 8, 8, 8 | 736, 743, 653, 657 | 1780, 334, 59.8, 12.1 | 176.7 |
+| 1, 2, 4, 4 | 12.6, 42.8, 154, 155 | 25.1, 18.9, 14.6, 2.96 | 61.2 |
+
+A 4.5% error on one term of the upper half in every section adds, at K = 1,
+3.00 points of HD2 for the cross term, 2.29 for the half's rate (its Io), 1.11
+for the input, 1.23 for the feedback and 1.01 for the damping term, 4.14% root
+sum over every term, section and half alone. At K = 4 the sum is 3.82% and at
+K = 8 3.52%. These are 1.3 to 2.3 times the architecture's figures (1.3, 1.8,
+about 0.6, 2.6% root sum), and if they hold, 2.6% HD2 needs about 2.8% a term
+rather than 4.5%. The last section weighs most (at K = 1, 1.80 points for its
+cross term against 0.14 in the first). On the equations alone K = (1, 2, 4, 4)
+gives the same sensitivity as 4 everywhere for two thirds of the resting
+current. On transistors g did most for compression (entry 31) and a small g
+in front cost 2.7 to 3.3 dB of it (entry 37), so the choice is still open.

@@ -7,7 +7,9 @@ architecture, and no limit was eased. The tables keep each failing case with
 the bench or run that now covers it. Findings 1 to 10 come from the first
 review of the architecture and finding 11 from a second reading of it.
 Findings 12 to 16 were measured on the first whole channel, and findings 17
-to 19 come from a review of the plan that was revised after them.
+to 19 come from a review of the plan that was revised after them. Findings
+20 to 28 were measured on the drawn biquad and the model, and findings 29 to
+33 come from a review of the amendments drawn from them.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +224,148 @@ the rows that must hold.
      - The planted layout fault changes connectivity instead: the row-end
        dummies take a neighbouring drain, which LVS reports.
      - fault in signoff/ronzgf_biquad_2p1z.toml (lvs)
+
+Drawn biquad and model, measured
+--------------------------------
+
+The landed channel was run from a clean clone and from a fresh one, its
+distortion waveforms were read, parts of its biquads were replaced by ideal
+sources in scratch copies, and the specification's state equations were
+solved for the four sections. Findings 29 to 33 come from a review of the
+amendments drawn from them. A row marked open is in signoff/pending or waits
+for the level-branch core, which is built on commit c6d1a3d but not yet in
+the cells (doc/failures.md, entries 31 to 39).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Test mode at tt: compression from 2 to 200 nA peak at Q=1 is 11.0 dB as
+       landed and 2.8 dB with each copy chain an ideal unity buffer; Q10 at
+       maximum Q 2.77 against 3.42, and 4.18 with the level stacks ideal too.
+     - serious
+     - No node of a loop but the state capacitors carries a state-dependent
+       current, and the next section's charging gate is driven from a
+       low-impedance node. Repeated on our runs (doc/failures.md, entry 38).
+       The level-branch core of entry 31 does this and reads 0.77 dB and Q10
+       4.80 at tt, but is not in the cells yet (entry 37).
+     - compression_q1, q10_qmax, q10_q1, inner_node_budget; open
+   * - 21
+     - With ideal weak-inversion devices, the kit's drain conductance takes
+       compression from 0.4 to 1.6 dB and Q10 at maximum Q from 6.95 to 6.25.
+     - serious
+     - Cascode each sink whose drain sits on a state node. Entry 38 measures
+       1.9 dB for it. The level-branch core cascodes its damping and cross
+       sinks (entry 31).
+     - compression_q1; open
+   * - 22
+     - A moderate-inversion law in place of the ideal one takes the Q=1 THD at
+       200 nA from 1.2 to 4.0%, with states near 100 nA.
+     - serious
+     - Weak inversion at the states' peak, device capacitance counted in C. The
+       level-branch core uses an 8/2 unit with 84% of its log slope at 0.4 uA
+       (entry 31).
+     - thd_200na, the compression bench's THD; open
+   * - 23
+     - The state equations put the off half at 12 pA a section at Q=1 and 200
+       nA peak, 0.18 pA at Q=5 and 20 nA, where the landed copy diodes stop
+       near 0.1 nA.
+     - serious
+     - g = K Io, which keeps the filter linear and raises the floor. ``make
+       state-equations`` repeats the floors (entry 39), and on transistors g =
+       9 Io brought compression under 1 dB (entry 31).
+     - compression_q1, thd_200na; open
+   * - 24
+     - ``make ranking`` puts the cross sinks (+5.3 points of HD2 for a 4.5%
+       step in every section) and the charging devices first, ahead of every
+       bias unit.
+     - serious
+     - Matching targets per section: the cross-coupling devices and each half's
+       Io at most 4.5% one sigma, input, feedback and damping at most 10%. The
+       state equations give 1.3 to 2.3 times the planned sensitivities (entry
+       39).
+     - thd_200na over mismatch, the ranking table; open
+   * - 25
+     - The layout script reads the netlist, searches slice orders and routes a
+       metal-3 track a net, about 300 um wide, and a third of each loop's
+       inner-node capacitance is wiring.
+     - serious
+     - Once the core's topology is settled, a short script of named devices in
+       matched arrays. Not started, since the topology is not settled. The
+       present script drew the level-branch 2P1Z DRC and LVS clean at 106,920
+       um2 (entry 31).
+     - inner_node_budget, the layout script; open
+   * - 26
+     - On a fresh clone ``make sim`` stops at missing numpy and pytest, then at
+       a missing GDS of the drawn 2P1Z.
+     - serious
+     - ``make sim`` and ``make test`` build one virtual environment outside the
+       tree, and ``make sim`` draws the 2P1Z.
+     - ``make sim`` on a fresh clone with an empty HOME (channel gain 18.54 dB
+       at tt on commit 0ef2a72)
+   * - 27
+     - agc_gain, channel, testmux and power settle for a fixed time and read up
+       to 0.35 dB short of settled at ff_hot while passing the 0.1 dB drift
+       test.
+     - minor
+     - agc_gain's 100 nA runs, channel, testmux and thd already start from a
+       searched detector state, and power now does too. agc_gain's 50 pA and
+       100 pA runs keep their fixed settle, which reads 0.02 to 0.04 dB above
+       settled there, because a searched start failed four of five mismatch
+       samples (entry 28, attempts 14 and 15).
+     - power, channel, testmux, agc_gain, thd
+   * - 28
+     - ``make crossings`` ran before the detector deck was reworked.
+     - minor
+     - Rerun on the new core, which is not in the cells yet.
+     - doc/crossings.md; open
+   * - 29
+     - A follower from a state node toward VSS has no room: an nfet follower at
+       Io puts its source at 0 to 41 mV at rest at ss_cold and about -144 mV at
+       the off half's floor.
+     - serious
+     - Followers work upward. The level branch lifts the node with a pfet
+       follower whose VSG a matched pfet diode takes back, and every source and
+       sink keeps 0.1 V at ss_cold down to the floor (entry 35).
+     - compression_q1 and thd_200na at ss_cold; the headroom table of entry 35
+   * - 30
+     - A charging device or follower whose source rides on a state node sees
+       its VDS swing about 0.3 V at 200 nA, 6 to 7.5% of Io tied to ln x.
+     - serious
+     - Every device with source or drain on a state node keeps a constant VDS.
+       The charging devices' cascodes take their gate from the state's own
+       level branch (entry 31).
+     - compression_q1; open
+   * - 31
+     - A linear core removes the compression that the AGC law relies on, so
+       gain_drop at ff_hot falls from 37.5 to about 30 dB.
+     - serious
+     - The law from Ipd to IQ set again with the core. Measured on the
+       level-branch core with the old law: gain_drop 29.47 dB and startup 20.9
+       ms at ff_hot (entry 37).
+     - gain_drop, agc_step, startup; open
+   * - 32
+     - A larger g buys its floor with noise and supply pick-up: at g = 4 Io the
+       noise row could go from 9.3 to about 20 pA at ff_hot and psr from 5.4 to
+       11 to 22 pA.
+     - serious
+     - g chosen section by section with .noise and a supply-tone run over
+       seeds. At g = 8 Io everywhere the noise read 17.1 pA and psr at most
+       6.75 pA over 20 samples at ff_hot, and g = Io in the low-pass sections
+       brought the noise to 7.8 pA for 2.9 dB more compression (entry 37).
+     - psr over 20 seeds, noise; open
+   * - 33
+     - The inner-node budget is the sum of Cn/In at most C/(130 Io), fixed by
+       w0 at about 7 fF a nA, so raising C and Io together does not relax it.
+     - serious
+     - Few inner nodes a loop, short wiring and branch currents at a multiple
+       of Io, counted in the power budget. The level branch runs at 8 and 16 Io
+       and still estimates about 0.04 a loop, five times the budget, with the
+       channel at 507 nA at rest (entry 35).
+     - inner_node_budget, power; open

@@ -278,6 +278,16 @@ makes up for it with Q, which is why thd_200na stays open. The same
 compression is why the model, whose sections are linear, needs a measured
 compression law and still misses model_gain at ss_cold and ff_hot (entry 30).
 
+A rebuilt core that follows its state equations is designed but not yet in
+the cells. Each state reaches the gates that need it through a level branch
+at a constant 8 Io (a pfet follower, an Io diode and a matched pfet diode),
+and the cross sinks carry the other state over nine (g = 9 Io). In test mode
+it reads 0.77, 0.98 and 0.60 dB of compression and Q10 of 4.80, 4.65 and 4.84
+at maximum Q at tt, ss_cold and ff_hot. It doubles the CPU time of a
+closed-loop bench and draws 507 nA at rest, and the AGC law has to be set
+again for a filter that no longer compresses, so it waits on those
+(doc/failures.md, entries 31 to 39, commit c6d1a3d).
+
 ## Datasheet
 
 doc/datasheet.md is written for the engineer who puts ronzgf on a chip. It

@@ -42,17 +42,16 @@ Xc7 cap VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xc8 cap VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * slower attack
-* M2 carries I_LPF*Isum/Ipd. Whatever exceeds I_LPF is rectified and two thirds of it are
-* sunk from the capacitor, which about halves the rate while Isum > Ipd with no switch there.
-* The sink saturates at 12 I_LPF, so a large excess (power-up, a 40 dB step) charges
-* the capacitor at nearly the full rate and the power-up ring at maximum Q ends sooner.
+* M2 carries I_LPF*Isum/Ipd. Whatever exceeds I_LPF is rectified and three quarters of it
+* are sunk from the capacitor, which slows the rate while Isum > Ipd with no switch there.
+* The OTA now moves IQ about twice as far for the same Ipd, and with two thirds sunk Q
+* collapsed fast enough after a 40 dB step to dip the gain 2.7 dB below final at tt.
 Xsense sense sense VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
 Xcopy excess sense VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
 Xref excess nsink VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ threshold at I_LPF
-Xrect excess excess VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xhalf1 cap excess limit VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two of three units
-Xhalf2 cap excess limit VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xlimit limit nsink VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 12 I_LPF, 2 gave a 10x attack as fast as the release
+Xrect excess excess VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Xhalf1 cap excess VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ three of four units with Xhalf2
+Xhalf2 cap excess VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * outputs, matched to M1
 * The output device is cascoded down to about 0.5 V, near the test pin's

@@ -521,3 +521,106 @@ commit 5d1b2de as 1.89, 2.51 and 2.47 dB. Its cause is the
 filter's own compression (compression_q1, entry 21): the model's section
 equations assume a filter that is linear at fixed Q, and the present biquads
 are not. Once they are, the compression law drops out of the model.
+
+## AGC law on the linear core
+
+Every figure in this section comes from `signoff sim signoff/ronzgf.toml BENCH
+--corner C --schematic` on a scratch copy of the branch with the named cell
+changes, or on the commit named. L is 4 d(ln IQ)/d(ln Ipd), read from the
+agc_law bench's Ipd staircase on the same cells.
+
+**40. Gain drop of 29.5 dB at ff_hot on the linear core** (gain_drop, met
+after three attempts). Once the biquads followed their state equations (commit
+7eaeff3), the drop read 29.47 dB at ff_hot and 33.50 dB at tt, where the
+previous core gave 37.5 and 40.8 dB. The old law got about half its drop from
+the filter's own compression. Three things left the loop short without it.
+The OTA's four tails summed to about Io, so IQ could only just pass Io, Q
+bottomed out near 0.9, and Q 1.1 fell where the OTA was already saturating
+with L near 1. The detector reads the full-level output low, as entry 30
+found. From the capacitor voltage of the settled 100 nA runs, Ipd sat near
+6 nA at tt and 4 nA at ff_hot, where a tenth of the rectified output would
+give 10 to 20 nA. And the E-cell's 0.6 nA control current lay below the
+detector's quiet floor at ff_hot (1.0 nA), so Q stood near 6 there with no
+signal at all.
+
+| Attempt | Change | Corner | gain_50pa, dB | gain_100pa, dB | gain_100na, dB | gain_drop, dB |
+|---|---|---|---|---|---|---|
+| before | tails 0.5, 0.25, 0.25, 0.5 nA, Ictl 0.6 nA | tt | 44.25 | 40.43 | 6.93 | 33.50 |
+| 1 | tails doubled (m=2) | tt | 41.65 | 37.41 | -1.05 | 38.46 |
+| 1 | tails doubled (m=2) | ff_hot | 41.53 | 38.31 | 5.96 | 32.35 |
+| 2 | tails tripled (m=3) | ff_hot | 38.99 | 35.81 | 1.31 | 34.50 |
+| 3 | tails doubled, Ictl 0.9 nA | ff_hot | 48.26 | 44.48 | 9.21 | 35.27 |
+| 3 | tails tripled, Ictl 0.9 nA | ff_hot | 47.11 | 43.04 | 5.49 | 37.56 |
+| 3 | tails tripled, Ictl 0.9 nA | tt | 45.56 | 40.72 | -2.91 | 43.63 |
+| 3 | tails tripled, Ictl 0.9 nA | ss_cold | 45.35 | 40.46 | -3.36 | 43.82 |
+| 3, final cells | tails doubled, Ictl 0.9 nA, commit 8a06a90 | tt | 46.74 | 42.08 | 1.38 | 40.70 |
+| 3, final cells | tails doubled, Ictl 0.9 nA, commit 8a06a90 | ss_cold | 46.17 | 41.49 | 0.51 | 40.98 |
+| 3, final cells | tails doubled, Ictl 0.9 nA, commit 8a06a90 | ff_hot | 49.43 | 45.67 | 10.73 | 34.94 |
+
+More tail lowers every gain above the knee, so with tripled tails alone the
+50 pA gain fell below its limit at ff_hot. Moving the knee above the quiet
+floor gave the low levels their Q back (7 to 8 dB at 50 pA at ff_hot) and
+cost the 100 nA level little, because the loop runs far past the knee there.
+Tripled tails failed agc_overshoot (entry 41), so the fix is two strings in
+each OTA tail (about 1.0, 0.5, 0.5 and 1.0 nA) and three strings of five
+units for Ictl (0.9 nA). At tt the law now reaches Q 1.1 near Ipd 5 nA with
+L of about 2.3, L is 1.65 at Q 0.8 and 1.1 at Q 0.6, and Q bottoms out at
+0.46. Near the knee L is 6 to 10. ff_hot keeps the smallest drop because its
+detector reads the full-level output lowest.
+
+**41. Gain dipped 5.9 dB after a 40 dB step** (agc_overshoot, met after four
+attempts). With tripled tails the agc_step bench at tt read an overshoot of
+5.87 dB on the step from 50 pA to 5 nA. The output rings to 340 nA for about
+2 ms, and when the detector catches up Q collapses within a millisecond and
+the output drops to 20 nA against a final 34.6 nA before it recovers. The
+OTA moves IQ three times as far for the same Ipd as before, so the same
+detector attack pulls Q down three times as fast. The other steps stayed
+under 0.2 dB.
+
+| Attempt | OTA tails | Excess sunk | overshoot at tt, dB | settle at tt, ms |
+|---|---|---|---|---|
+| 1 | tripled | two thirds | 5.87 | 8.52 |
+| 2 | tripled | two thirds, limited to 12 I_LPF | 8.47 | 8.20 |
+| 3 | doubled | two thirds | 2.66 | 9.78 |
+| 3 | doubled | three quarters, limited to 12 I_LPF | 4.55 | 10.41 |
+| 4 | doubled | three quarters | 1.02 | 10.41 |
+
+The sink limit of entry 42 made the dip deeper, because a 40 dB step
+saturates it just as power-up does. Fix: doubled tails, and three quarters
+of the integrator's excess charging current sunk from the capacitor (four
+rectifier units, three sink units). The detector bench then reads attack
+time constants of 11.3, 13.4 and 10.7 ms and a DC gain of 1.091, 1.092 and 1.018 (tt,
+ss_cold, ff_hot).
+
+**42. Start-up in 27 ms at ff_hot** (startup, open after four attempts).
+After the supply ramp the 1 nA tone rings at maximum Q to about 560 nA, and
+the output only starts to fall when the detector's capacitor has charged from
+0 V up to the knee. The decay after the ring has no undershoot, so the attack
+alone sets the figure, and the attack is what entry 41 had to slow down. On
+the branch's previous cells it read 20.9 ms.
+
+| Attempt | Law | Excess sunk | startup at ff_hot, ms | detector_gain tt / ss_cold / ff_hot | overshoot at tt, dB |
+|---|---|---|---|---|---|
+| 1 | tails tripled | two thirds | 18.31 | 1.144 / 1.117 / 1.118 | 5.87 |
+| 2 | tails tripled | half | 12.50 | 1.201 / 1.143 / 1.226 | |
+| 2 | tails tripled | two thirds, limited to 2 I_LPF | 9.88 | 1.157 / 1.120 / 1.157 | |
+| 2 | tails tripled | two thirds, limited to 6 I_LPF | 12.50 | 1.149 / 1.118 / 1.134 | |
+| 2 | tails tripled | two thirds, limited to 12 I_LPF | 14.53 | | 8.47 |
+| 2 | tails tripled | two thirds, limited to 24 I_LPF | 15.98 | | |
+| 2 | tails tripled | five sixths, limited to 12 I_LPF | 20.05 | 1.015 / 1.049 / 0.913 | |
+| 3 | tails doubled | two thirds | 20.05 | | 2.66 |
+| 3 | tails doubled | three quarters, limited to 12 I_LPF | 18.60 | 1.098 / 1.093 / 1.041 | 4.55 |
+| 4 | tails doubled | three quarters | 27.02 | 1.091 / 1.092 / 1.018 | 1.02 |
+
+A smaller share raised the detector's DC gain, because a small excess flows
+even at DC and its sink shifts the integrator's balance, and with half sunk
+it came within 0.03 of the 1.25 limit at ff_hot. A series device that
+saturates the sink kept the DC gain and sped up power-up, but it acts on a
+40 dB step as well (entry 41). With the limit at 6 I_LPF the channel bench's
+detector search also failed at tt, because the drift over cycles 6 to 10 moved
+less with the start than the search expects (-0.115 and -0.091 V/s at 0.2141
+and 0.2127 V) and its secant step overshot to 0.2076 V. No share of the
+excess meets both rows: two thirds gives 20.05 ms and 2.66 dB, three
+quarters 27.0 ms and 1.02 dB. Power-up needs a charge path that only acts
+while the capacitor sits below its quiet level (0.16 V at tt, 0.19 V at
+ff_hot), so that the attack for a step can stay slow.

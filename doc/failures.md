@@ -592,12 +592,17 @@ rectifier units, three sink units). The detector bench then reads attack
 time constants of 11.3, 13.4 and 10.7 ms and a DC gain of 1.091, 1.092 and 1.018 (tt,
 ss_cold, ff_hot).
 
-**42. Start-up in 27 ms at ff_hot** (startup, open after four attempts).
+**42. Start-up in 27 ms and a 26 ms step at ff_hot** (startup and
+agc_settle, open after four attempts).
 After the supply ramp the 1 nA tone rings at maximum Q to about 560 nA, and
 the output only starts to fall when the detector's capacitor has charged from
 0 V up to the knee. The decay after the ring has no undershoot, so the attack
 alone sets the figure, and the attack is what entry 41 had to slow down. On
-the branch's previous cells it read 20.9 ms.
+the branch's previous cells it read 20.9 ms. The slower attack also costs the
+agc_step bench at ff_hot, where the step from 1 nA to 100 nA settles in
+26.2 ms on commit 8a06a90 (the other three steps in 10.8 to 18.3 ms, the
+worst overshoot 0.008 dB). At tt start-up reads 6.6 ms and the steps settle
+within 10.4 ms, and at ss_cold start-up reads 7.9 ms.
 
 | Attempt | Law | Excess sunk | startup at ff_hot, ms | detector_gain tt / ss_cold / ff_hot | overshoot at tt, dB |
 |---|---|---|---|---|---|

@@ -568,7 +568,7 @@ L of about 2.3, L is 1.65 at Q 0.8 and 1.1 at Q 0.6, and Q bottoms out at
 0.46. Near the knee L is 6 to 10. ff_hot keeps the smallest drop because its
 detector reads the full-level output lowest.
 
-**41. Gain dipped 5.9 dB after a 40 dB step** (agc_overshoot, met after four
+**41. Gain dipped 5.9 dB after a 40 dB step** (agc_overshoot, open after four
 attempts). With tripled tails the agc_step bench at tt read an overshoot of
 5.87 dB on the step from 50 pA to 5 nA. The output rings to 340 nA for about
 2 ms, and when the detector catches up Q collapses within a millisecond and
@@ -590,7 +590,9 @@ saturates it just as power-up does. Fix: doubled tails, and three quarters
 of the integrator's excess charging current sunk from the capacitor (four
 rectifier units, three sink units). The detector bench then reads attack
 time constants of 11.3, 13.4 and 10.7 ms and a DC gain of 1.091, 1.092 and 1.018 (tt,
-ss_cold, ff_hot).
+ss_cold, ff_hot). On commit 8a06a90 the overshoot still reads 3.95 dB at ss_cold
+(again the step from 50 pA to 5 nA) and 0.008 dB at ff_hot, so the row stays
+open at ss_cold.
 
 **42. Start-up in 27 ms and a 26 ms step at ff_hot** (startup and
 agc_settle, open after four attempts).

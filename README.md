@@ -217,7 +217,7 @@ multiple of the state current, which the cells do not have yet.
 ## Results
 
 Every row of signoff/ronzgf.toml, from the `signoff run signoff/ronzgf.toml`
-inside one `bash .ci/run` on a clean clone of commit 5d1b2de, whose verdict
+inside one `bash .ci/run` on a clean clone of commit 467824f, whose verdict
 was SIGNOFF OPEN with 18 of 24 rows met. Every block is simulated from its
 schematic, with estimated wire loads, except the 2P1Z biquad, which is the C
 extraction of its layout in every bench. A range is the spread over the
@@ -232,7 +232,7 @@ signoff/pending with their reasons.
 | thd_200na, 5 samples | at most 5% | 5.6 to 16.2 | 7.0 to 17.7 | 8.0 to 14.3 | pending |
 | psr, 20 samples | at most 10 pA | 0.72 to 5.41 | 0.67 to 5.21 | 0.74 to 4.90 | met |
 | agc_settle | at most 20 ms | 10.5 | 11.7 | 11.7 | met |
-| power, 1 nA input | at most 1.2 uW | 0.576 | | | met |
+| power, 1 nA input | at most 1.2 uW | 0.575 | | | met |
 | model_gain, model against transistors | at most 2 dB | 1.89 | 2.51 | 2.47 | pending |
 | function_tt, 3 nA | 10 to 50 dB | 18.5 | | | met |
 | function, 3 nA | 10 to 50 dB | 18.5 | 17.8 | 21.2 | met |
@@ -267,7 +267,7 @@ cf_q1 and the detector sink fault by detector_gain, and
 signoff/ronzgf_biquad_2p1z.toml ended in SIGNOFF PASS: DRC and LVS clean, the
 biquad's own band-pass centre frequency within 2.8 to 4.8 kHz at every
 corner, and its planted layout fault caught by LVS. The whole `bash .ci/run`
-took 19.6 minutes on 8 cores, and `make test` printed 140.6 CPU-minutes for
+took 20.5 minutes on 8 cores, and `make test` printed 144.7 CPU-minutes for
 the sign-off.
 
 At 200 nA peak the compression bench reads +2.27 dB at 2 nA and -9.12 dB at

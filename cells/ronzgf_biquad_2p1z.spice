@@ -5,7 +5,9 @@
 * pfet follower up from the capacitor node, an nfet diode at Io a unit and a
 * matched pfet diode back down. So no node but the capacitors carries a
 * state-dependent current. The cross sinks carry the other half's state over
-* nine (g = 9 Io), which keeps the half that is off from collapsing to pA.
+* about 8.6 (g near 8.6 Io), which keeps the half that is off from collapsing
+* to pA. Each is four 4/2 units in series, whose few small inner nodes
+* follow the 8/2 readers' law over a cycle as well as at DC.
 * The sinks on the capacitor nodes are cascoded from nio, one nfet VGS up, so
 * they keep their VDS while a node is high and fall back to a plain sink when
 * the node is low.
@@ -17,17 +19,12 @@ XMXU mxu out_l bp_u bp_u sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=
 XMXCU VDD hu1 mxu mxu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XQU qu1 iq_u VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the IQ line diode
 XQCU bp_u nio qu1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58
-XXU1A xu1_0 bp_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 9 in series carry the other state over 9
-XXU1B xu1_1 bp_l xu1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1C xu1_2 bp_l xu1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1D xu1_3 bp_l xu1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1E xu1_4 bp_l xu1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1F xu1_5 bp_l xu1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1G xu1_6 bp_l xu1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1H xu1_7 bp_l xu1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU1I xu1 bp_l xu1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XXU1A xu1_0 bp_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four 4/2 in series: 8.4 to 8.9 of the unit, 2.9% a sigma
+XXU1B xu1_1 bp_l xu1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XXU1C xu1_2 bp_l xu1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XXU1D xu1 bp_l xu1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XXCU1 bp_u nio xu1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
-XCAPU1 bp_u VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCAPU1 bp_u VSS sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 $ 28.4 um: cf_q1 near 2.55 kHz with 32 um2 of cross gate on the node
 
 * upper state 1 level, V(state) + VGS(Io) at 8 Io
 XPFU1 ru1 bp_u fu1 fu1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
@@ -41,17 +38,12 @@ XLSU1 lu1 ru1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps
 * upper state 2
 XM2U m2u lu1 gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XM2CU VDD hu2 m2u m2u sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XXU2A xu2_0 gl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 9 in series carry the other state over 9
-XXU2B xu2_1 gl2 xu2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2C xu2_2 gl2 xu2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2D xu2_3 gl2 xu2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2E xu2_4 gl2 xu2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2F xu2_5 gl2 xu2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2G xu2_6 gl2 xu2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2H xu2_7 gl2 xu2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXU2I xu2 gl2 xu2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XXU2A xu2_0 gl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four 4/2 in series: 8.4 to 8.9 of the unit, 2.9% a sigma
+XXU2B xu2_1 gl2 xu2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XXU2C xu2_2 gl2 xu2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XXU2D xu2 gl2 xu2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XXCU2 gu2 nio xu2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
-XCAPU2 gu2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCAPU2 gu2 VSS sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
 XZU zu in_l gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ Io/10 against the 8/2 charging devices
 XZCU VDD hu2 zu zu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
@@ -71,17 +63,12 @@ XMXL mxl out_u bp_l bp_l sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=
 XMXCL VDD hl1 mxl mxl sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XQL ql1 iq_l VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the IQ line diode
 XQCL bp_l nio ql1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58
-XXL1A xl1_0 bp_u VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 9 in series carry the other state over 9
-XXL1B xl1_1 bp_u xl1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1C xl1_2 bp_u xl1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1D xl1_3 bp_u xl1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1E xl1_4 bp_u xl1_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1F xl1_5 bp_u xl1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1G xl1_6 bp_u xl1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1H xl1_7 bp_u xl1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL1I xl1 bp_u xl1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XXL1A xl1_0 bp_u VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four 4/2 in series: 8.4 to 8.9 of the unit, 2.9% a sigma
+XXL1B xl1_1 bp_u xl1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XXL1C xl1_2 bp_u xl1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XXL1D xl1 bp_u xl1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XXCL1 bp_l nio xl1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
-XCAPL1 bp_l VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCAPL1 bp_l VSS sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 $ 28.4 um: cf_q1 near 2.55 kHz with 32 um2 of cross gate on the node
 
 * lower state 1 level, V(state) + VGS(Io) at 8 Io
 XPFL1 rl1 bp_l fl1 fl1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
@@ -95,17 +82,12 @@ XLSL1 ll1 rl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps
 * lower state 2
 XM2L m2l ll1 gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XM2CL VDD hl2 m2l m2l sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XXL2A xl2_0 gu2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 9 in series carry the other state over 9
-XXL2B xl2_1 gu2 xl2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2C xl2_2 gu2 xl2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2D xl2_3 gu2 xl2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2E xl2_4 gu2 xl2_3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2F xl2_5 gu2 xl2_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2G xl2_6 gu2 xl2_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2H xl2_7 gu2 xl2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXL2I xl2 gu2 xl2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XXL2A xl2_0 gu2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ four 4/2 in series: 8.4 to 8.9 of the unit, 2.9% a sigma
+XXL2B xl2_1 gu2 xl2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XXL2C xl2_2 gu2 xl2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XXL2D xl2 gu2 xl2_2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XXCL2 gl2 nio xl2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
-XCAPL2 gl2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCAPL2 gl2 VSS sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
 XZL zl in_u gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ Io/10 against the 8/2 charging devices
 XZCL VDD hl2 zl zl sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 

@@ -805,7 +805,9 @@ are the same but for comments). At nominal with the same bench options:
 The channel has 506 MOSFETs. CPU per time point of the compression bench,
 from the pair with the landed core: 47.3 s over 4110 points (11.5 ms) on
 72611bd against 67.9 s over 4174 points (16.3 ms), 1.42 times. The pair with
-c6d1a3d gives 78.6 s against 64.8 s at equal points. The stacks alone
+c6d1a3d gives 78.6 s against 64.8 s at equal points. The thd bench at tt, in a pair
+with c6d1a3d, took 250.4 s against 311.0 s and read 5.89% at the Q=1 centre
+frequency and 5.33% at the maximum-Q one, against 7.16% and 6.40%. The stacks alone
 cannot close the gap: without XXC and with three units (row H) the cost is
 still about 1.25 times the landed core's, and compression_q1 is open by 1.3 to
 1.4 dB at every corner. The IQ floor string was left at 27 units. The next

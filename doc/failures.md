@@ -959,3 +959,129 @@ excess meets both rows: two thirds gives 20.05 ms and 2.66 dB, three
 quarters 27.0 ms and 1.02 dB. Power-up needs a charge path that only acts
 while the capacitor sits below its quiet level (0.16 V at tt, 0.19 V at
 ff_hot), so that the attack for a step can stay slow.
+
+## Cheaper level-branch core
+
+These entries work on the CPU cost of entry 37, on copies of commit c6d1a3d.
+Their cells stay in the history, like the core they start from.
+
+**43. Leaner cross stacks and what held compression at 0.77 dB** (branch
+commit 0390a8a on the level-branch core, not in the cells)
+(CPU time and compression_q1, attempt 2 of the stacks). The nine 8/2 units of
+each cross stack were replaced by fewer, narrower units of the same 2 um
+length, to cut the core's cost per time point. The sign-off decks use the
+kit's continuous fet models, which have no width bins, so bin boundaries play
+no part. On the DC bench of entry 37 (0.1 and 0.3 V across the stack, gate at
+0.1 to 0.45 V) the ratio of one 8/2 unit's current to the stack's reads:
+
+| Stack | 0.3 V, tt | 0.1 V, tt | Gate area, um2 | One sigma of current |
+|---|---|---|---|---|
+| nine 8/2 | 8.11 to 8.83 | 8.37 to 9.04 | 144 | 1.4% |
+| four 4/2 | 7.88 to 8.68 | 8.42 to 8.95 | 32 | 2.9% |
+| three 2.67/2 | 9.93 to 10.89 | 10.33 to 11.41 | 16 | 4.1% |
+| three 3.0/2 | 8.75 to 9.60 | 9.10 to 10.04 | 18 | 3.9% |
+| three 3.2/2 | 8.13 to 8.74 | 8.46 to 9.11 | 19.2 | 3.8% |
+| three 3.4/2 | 7.60 to 8.04 | 7.90 to 8.35 | 20.4 | 3.7% |
+| four 8/4 | 4.38 to 5.04 (0.3 V) | | 128 | |
+
+The sigma is 5.5 mV um over the root of the stack's whole gate area at 3% a
+millivolt. Above 1 uA a unit (gate at 0.45 to 0.65 V) nine 8/2 and four 4/2
+stay within 6% of each other at 0.05 to 0.2 V.
+
+Runs are `signoff sim signoff/ronzgf.toml testmode` and `compression` at tt
+with `--schematic --samples 0 -j 1` on scratch copies of c6d1a3d with the
+named change. CPU is user plus sys of the compression bench. A pair ran side
+by side with no other run of ours; the other CPU figures ran beside one
+other run of ours and are a guide only. Rows C and E are diagnostics with
+parts that are not drawable and were never committed.
+
+| Run | Change | cf_q1, kHz | peak_qmax, dB | q10_qmax | q10_q1 | Compression, dB | THD, % | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| reference | c6d1a3d | 2.55 | 56.06 | 4.80 | 0.742 | 0.77 | 3.19 | 94.9 and 78.6 in pairs A and B |
+| landed | 72611bd | | | | | 10.96 | 3.25 | 47.3 in the pair with B |
+| A | four 4/2 units | 3.75 | 52.65 | 4.28 | 0.742 | 2.30 | 2.11 | 76.2 (pair with the reference at 94.9) |
+| A, MIM 27 | | 2.77 | 54.68 | 4.65 | 0.746 | | | |
+| A, MIM 30 | | 2.31 | 55.65 | 4.84 | 0.748 | | | |
+| B | A with MIM 28.4 | 2.54 | 55.16 | 4.74 | 0.747 | 2.34 | 1.82 | 64.8 against 78.6, 67.9 against 47.3 landed |
+| C | A with nine 8/2 gates (drain and source on VSS) on each node, MIM 22.4 | 2.57 | 55.08 | 4.71 | 0.746 | 2.71 | 2.00 | 79.8 |
+| E | B with 40 fF from each inner node of the stacks to VSS | | | | | 2.42 | 1.86 | 73.7 |
+| F | three 3.2/2 units, MIM 28.9 | | | | | 2.74 | 1.86 | 66.1 |
+| G | B without the cascode XXC | | | | | 2.67 | 1.83 | 66.0 |
+| H | F without the cascode XXC | | | | | 3.11 | 1.93 | 58.7 |
+
+The centre frequency is the stack's gate. Over MIM 22.4, 27 and 30 um,
+1/cf_q1 is linear in the MIM's capacitance (2 fF/um2 and 0.19 fF/um) with
+0.27 pF of other load, so the nine-unit stacks put about 0.6 pF more on each
+capacitor node than the four-unit ones (5.4 fF for each um2 of gate).
+Row C gives the capacitance back as dummy gates and returns cf_q1 to 2.57 kHz,
+and the MIM at 28.4 um does the same in B.
+
+Compression is not the capacitance (rows A, B and C), not the DC ratio (the
+first try's four 3.5/2 units at a ratio near 10 read 2.28 dB, row A at 8.5
+reads 2.30), not bins, and not the small inner nodes as such (row E). The
+cascode XXC helps by about 0.35 dB (rows G and H). The cause showed in the
+transient. A probe copy of the 200 nA compression run at tt put a 0 V source
+on the top of XXU1 in LP1 and LP3 and an 8/2 unit with its gate on gl1 and
+0.3 V on its drain, and read the stack's ratio over the last eight cycles:
+
+| LP3 unit current | nine 8/2 (reference) | four 4/2 (B) |
+|---|---|---|
+| 0.1 to 1 nA | 2.6 to 6.2 | |
+| 1 to 10 nA | 2.7 to 17.1 | 6.5 to 10.1 |
+| 10 to 100 nA | 6.2 to 10.5 | 8.1 to 9.0 |
+| 100 nA to 1 uA | 8.2 to 8.5 | 8.6 to 8.7 |
+
+The nine-unit stack's current leaves its static ratio by a factor of three
+either way at the low end of each cycle, and the four-unit stack stays within
+about 25% of it. Capacitance from the inner nodes to VSS does not bring the
+compression back, but capacitance from the inner nodes to the stack's own
+gate does (rows E and I below, diagnostics on B with ideal capacitors, never
+committed). In the nine-unit stack each inner node sees 16 um2 of gate, so a
+swing of the other half's capacitor node pushes charge through the stack into
+this half's node as well as its static current. That feed-through, not the
+static law, held the reference at 0.77 dB, and it costs THD (1.8% without it,
+3.2 to 3.4% with it).
+
+| Run | Change on B | Compression, dB | THD, % |
+|---|---|---|---|
+| B | none | 2.34 | 1.82 |
+| E | 40 fF from each of the three inner nodes to VSS | 2.42 | 1.86 |
+| E | 150 fF to VSS | 2.59 | 1.85 |
+| E | 500 fF to VSS | 2.75 | 1.74 |
+| I | 40 fF from each inner node to the stack's gate | 1.41 | 2.28 |
+| I | 100 fF to the gate | 0.24 | 2.97 |
+| I | 150 fF to the gate | -0.56 | 3.44 |
+| I | 300 fF from the middle inner node alone to the gate | 0.31 | 2.90 |
+| M | an lvt nfet 8/8 with drain and source on the middle inner node, gate on the stack's gate | 1.20 | 2.35 |
+| M | the same at 16/8 | 0.41 | 2.75 |
+
+The drawable form of row I is row M, because the layout script wants every
+MIM's bottom plate on VSS. At 16/8 it puts 128 um2 of gate back on each
+capacitor node and moves the test mode with it. With MIM 28.4 it reads cf_q1
+1.78 kHz, peak_qmax 51.6 dB, q10_qmax 4.38 and q10_q1 0.720, and with MIM
+22.4 it reads 2.27 kHz, 47.6 dB, 3.87 and 0.699, so the feed-through also
+lowers Q and needs its own retune of the MIM and the IQ floor string, which
+was not done.
+
+Commit 0390a8a takes row B (its tt row is the scratch copy B, whose netlists
+are the same but for comments). At nominal with the same bench options:
+
+| Corner | cf_q1, kHz | peak_qmax, dB | q10_qmax | q10_q1 | Compression, dB | THD, % |
+|---|---|---|---|---|---|---|
+| tt | 2.54 | 55.16 | 4.74 | 0.747 | 2.34 | 1.82 |
+| ss_cold | 2.20 | 53.89 | 4.61 | 0.745 | 2.42 | 2.03 |
+| ff_hot | 2.93 | 54.93 | 4.78 | 0.748 | 2.36 | 1.51 |
+
+The channel has 506 MOSFETs. CPU per time point of the compression bench,
+from the pair with the landed core: 47.3 s over 4110 points (11.5 ms) on
+72611bd against 67.9 s over 4174 points (16.3 ms), 1.42 times. The pair with
+c6d1a3d gives 78.6 s against 64.8 s at equal points. The thd bench at tt, in a pair
+with c6d1a3d, took 250.4 s against 311.0 s and read 5.89% at the Q=1 centre
+frequency and 5.33% at the maximum-Q one, against 7.16% and 6.40%. The stacks alone
+cannot close the gap: without XXC and with three units (row H) the cost is
+still about 1.25 times the landed core's, and compression_q1 is open by 1.3 to
+1.4 dB at every corner. The IQ floor string was left at 27 units. The next
+steps are a deliberate feed-through (row M) sized with the MIM and the IQ
+floor string together, and a cheaper level branch, which the stacks cannot
+replace. Attempt count: 2 structures of the stack (four and three units),
+with the 18 runs of variants and diagnostics above.

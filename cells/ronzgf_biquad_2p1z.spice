@@ -6,17 +6,15 @@
 * matched pfet diode back down. So no node but the capacitors carries a
 * state-dependent current. The cross sinks carry the other half's state over
 * nine (g = 9 Io), which keeps the half that is off from collapsing to pA.
-* The sinks on the capacitor nodes are cascoded from nio, one nfet VGS up, so
-* they keep their VDS while a node is high and fall back to a plain sink when
-* the node is low.
+* The sinks on a capacitor node share one cascode from nio, one nfet VGS up,
+* so they keep their VDS while the node is high and fall back to plain sinks
+* when it is low. The charging devices of a state share one cascode too.
 
 * upper state 1
 XMIU miu in_u bp_u bp_u sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8/2: weak inversion to 0.4 uA, 4% a sigma
-XMICU VDD hu1 miu miu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ gate on the state's own level branch, VDS near 0.5 V
-XMXU mxu out_l bp_u bp_u sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMXCU VDD hu1 mxu mxu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XQU qu1 iq_u VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the IQ line diode
-XQCU bp_u nio qu1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58
+XMICU VDD hu1 miu miu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 m=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ XMI and XMX share it, m=2 keeps each one's VGS
+XMXU miu out_l bp_u bp_u sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XQU xu1 iq_u VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the IQ line diode
 XXU1A xu1_0 bp_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 9 in series carry the other state over 9
 XXU1B xu1_1 bp_l xu1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXU1C xu1_2 bp_l xu1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -26,21 +24,20 @@ XXU1F xu1_5 bp_l xu1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 p
 XXU1G xu1_6 bp_l xu1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXU1H xu1_7 bp_l xu1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXU1I xu1 bp_l xu1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXCU1 bp_u nio xu1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
+XXCU1 bp_u nio xu1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 m=2 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ XQ and the cross stack share it, m=2 for both currents
 XCAPU1 bp_u VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * upper state 1 level, V(state) + VGS(Io) at 8 Io
 XPFU1 ru1 bp_u fu1 fu1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
 XRDU1 ru1 ru1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDU1 hu1 hu1 fu1 fu1 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSU1 su1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
-XHCU1 hu1 pio su1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps XND's share off the level's swing
+XHSU1 hu1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Its cascode cost a sixth of the CPU time and set no figure
 XPDU1 lu1 lu1 hu1 hu1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XLSU1 lu1 ru1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
 * upper state 2
 XM2U m2u lu1 gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XM2CU VDD hu2 m2u m2u sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM2CU VDD hu2 m2u m2u sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ XZ shares it
 XXU2A xu2_0 gl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 9 in series carry the other state over 9
 XXU2B xu2_1 gl2 xu2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXU2C xu2_2 gl2 xu2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -52,25 +49,21 @@ XXU2H xu2_7 gl2 xu2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps
 XXU2I xu2 gl2 xu2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXCU2 gu2 nio xu2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
 XCAPU2 gu2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XZU zu in_l gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ Io/10 against the 8/2 charging devices
-XZCU VDD hu2 zu zu sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XZU m2u in_l gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ Io/10 against the 8/2 charging devices
 
 * upper state 2 level, the output
 XPFU2 ru2 gu2 fu2 fu2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
 XRDU2 ru2 ru2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDU2 hu2 hu2 fu2 fu2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSU2 su2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
-XHCU2 hu2 pio su2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps XND's share off the level's swing
+XHSU2 hu2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Its cascode cost a sixth of the CPU time and set no figure
 XPDU2 out_u out_u hu2 hu2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XLSU2 out_u ru2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
 * lower state 1
 XMIL mil in_l bp_l bp_l sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8/2: weak inversion to 0.4 uA, 4% a sigma
-XMICL VDD hl1 mil mil sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ gate on the state's own level branch, VDS near 0.5 V
-XMXL mxl out_u bp_l bp_l sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMXCL VDD hl1 mxl mxl sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XQL ql1 iq_l VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the IQ line diode
-XQCL bp_l nio ql1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58
+XMICL VDD hl1 mil mil sky130_fd_pr__nfet_01v8_lvt w=16 l=1 m=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ XMI and XMX share it, m=2 keeps each one's VGS
+XMXL mil out_u bp_l bp_l sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XQL xl1 iq_l VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matches the IQ line diode
 XXL1A xl1_0 bp_u VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 9 in series carry the other state over 9
 XXL1B xl1_1 bp_u xl1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXL1C xl1_2 bp_u xl1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -80,21 +73,20 @@ XXL1F xl1_5 bp_u xl1_4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 p
 XXL1G xl1_6 bp_u xl1_5 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXL1H xl1_7 bp_u xl1_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXL1I xl1 bp_u xl1_7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XXCL1 bp_l nio xl1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
+XXCL1 bp_l nio xl1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 m=2 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ XQ and the cross stack share it, m=2 for both currents
 XCAPL1 bp_l VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * lower state 1 level, V(state) + VGS(Io) at 8 Io
 XPFL1 rl1 bp_l fl1 fl1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
 XRDL1 rl1 rl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDL1 hl1 hl1 fl1 fl1 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSL1 sl1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
-XHCL1 hl1 pio sl1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps XND's share off the level's swing
+XHSL1 hl1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Its cascode cost a sixth of the CPU time and set no figure
 XPDL1 ll1 ll1 hl1 hl1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XLSL1 ll1 rl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
 * lower state 2
 XM2L m2l ll1 gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XM2CL VDD hl2 m2l m2l sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM2CL VDD hl2 m2l m2l sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ XZ shares it
 XXL2A xl2_0 gu2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 9 in series carry the other state over 9
 XXL2B xl2_1 gu2 xl2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXL2C xl2_2 gu2 xl2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -106,15 +98,13 @@ XXL2H xl2_7 gu2 xl2_6 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps
 XXL2I xl2 gu2 xl2_7 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XXCL2 gl2 nio xl2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=8.64 ps=32.58 pd=36.58 $ 16/1: 0.1 V for the sink at 100 nA
 XCAPL2 gl2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XZL zl in_u gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ Io/10 against the 8/2 charging devices
-XZCL VDD hl2 zl zl sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XZL m2l in_u gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 ps=2.82 pd=2.82 $ Io/10 against the 8/2 charging devices
 
 * lower state 2 level, the output
 XPFL2 rl2 gl2 fl2 fl2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
 XRDL2 rl2 rl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDL2 hl2 hl2 fl2 fl2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSL2 sl2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
-XHCL2 hl2 pio sl2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps XND's share off the level's swing
+XHSL2 hl2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Its cascode cost a sixth of the CPU time and set no figure
 XPDL2 out_l out_l hl2 hl2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XLSL2 out_l rl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 

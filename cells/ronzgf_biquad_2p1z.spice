@@ -31,7 +31,7 @@ XCAPU1 bp_u VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XPFU1 ru1 bp_u fu1 fu1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
 XRDU1 ru1 ru1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDU1 hu1 hu1 fu1 fu1 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSU1 hu1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Its cascode cost a sixth of the CPU time and set no figure
+XHSU1 hu1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Uncascoded here, where the cascode cost CPU time and set no figure
 XPDU1 lu1 lu1 hu1 hu1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XLSU1 lu1 ru1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
@@ -55,7 +55,7 @@ XZU m2u in_l gu2 gu2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 
 XPFU2 ru2 gu2 fu2 fu2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
 XRDU2 ru2 ru2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDU2 hu2 hu2 fu2 fu2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSU2 hu2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Its cascode cost a sixth of the CPU time and set no figure
+XHSU2 hu2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Uncascoded here, where the cascode cost CPU time and set no figure
 XPDU2 out_u out_u hu2 hu2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XLSU2 out_u ru2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
@@ -80,7 +80,7 @@ XCAPL1 bp_l VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XPFL1 rl1 bp_l fl1 fl1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
 XRDL1 rl1 rl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDL1 hl1 hl1 fl1 fl1 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSL1 hl1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Its cascode cost a sixth of the CPU time and set no figure
+XHSL1 hl1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Uncascoded here, where the cascode cost CPU time and set no figure
 XPDL1 ll1 ll1 hl1 hl1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XLSL1 ll1 rl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
@@ -104,7 +104,7 @@ XZL m2l in_u gl2 gl2 sky130_fd_pr__nfet_01v8_lvt w=1.12 l=2 as=0.3248 ad=0.3248 
 XPFL2 rl2 gl2 fl2 fl2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
 XRDL2 rl2 rl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDL2 hl2 hl2 fl2 fl2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSL2 hl2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Its cascode cost a sixth of the CPU time and set no figure
+XHSL2 hl2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Uncascoded here, where the cascode cost CPU time and set no figure
 XPDL2 out_l out_l hl2 hl2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XLSL2 out_l rl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 

@@ -31,7 +31,8 @@ XCAPU1 gu1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XPFU1 ru1 gu1 fu1 fu1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
 XRDU1 ru1 ru1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDU1 hu1 hu1 fu1 fu1 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSU1 hu1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Its cascode cost a sixth of the CPU time and set no figure
+XHSU1 su1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
+XHCU1 hu1 pio su1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps XND's share off the level's swing
 XPDU1 lu1 lu1 hu1 hu1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XLSU1 lu1 ru1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
@@ -54,7 +55,8 @@ XCAPU2 gu2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XPFU2 ru2 gu2 fu2 fu2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
 XRDU2 ru2 ru2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDU2 hu2 hu2 fu2 fu2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSU2 hu2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Its cascode cost a sixth of the CPU time and set no figure
+XHSU2 su2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
+XHCU2 hu2 pio su2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps XND's share off the level's swing
 XPDU2 out_u out_u hu2 hu2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XLSU2 out_u ru2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
@@ -79,7 +81,8 @@ XCAPL1 gl1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XPFL1 rl1 gl1 fl1 fl1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
 XRDL1 rl1 rl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDL1 hl1 hl1 fl1 fl1 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSL1 hl1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Its cascode cost a sixth of the CPU time and set no figure
+XHSL1 sl1 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
+XHCL1 hl1 pio sl1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps XND's share off the level's swing
 XPDL1 ll1 ll1 hl1 hl1 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XLSL1 ll1 rl1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 
@@ -102,7 +105,8 @@ XCAPL2 gl2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XPFL2 rl2 gl2 fl2 fl2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matched to XPD, which takes its VSG back
 XRDL2 rl2 rl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ XPF's current, copied to XLS
 XNDL2 hl2 hl2 fl2 fl2 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ eight charging units at 8 Io
-XHSL2 hl2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io split evenly by the copy. Its cascode cost a sixth of the CPU time and set no figure
+XHSL2 sl2 pio VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 16 Io, half to XND and half to XPD
+XHCL2 hl2 pio sl2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps XND's share off the level's swing
 XPDL2 out_l out_l hl2 hl2 sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=5.16 ps=8.58 pd=12.58
 XLSL2 out_l rl2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ carries XPF's current, so XND takes half of XHS
 

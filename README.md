@@ -42,13 +42,14 @@ capacitor node by its VSG, an nfet diode of eight charging units adds
 VGS(Io), and a matched pfet diode takes the VSG back down. The follower's
 drain current is copied into the level node's sink, so the pfet diode carries
 exactly the follower's current and the nfet diode takes half of one 16 Io
-source. No node but the capacitors carries a state-dependent current, and no
-bias current returns through a capacitor node. The charging devices of a
-state share one cascode whose gate is the middle node of that state's branch,
-so their VDS stays near 0.5 V whatever the state does. The damping and cross
-sinks of a capacitor node share one cascode gated by nio, which holds their
-VDS while the node is high and passes the current in triode when it is low. The
-cross sinks are eight units in series (g = 8 Io), which keeps the half that is
+source, which is cascoded in the low-pass sections. No node but the
+capacitors carries a state-dependent current, and no bias current returns
+through a capacitor node. The charging devices of a state share one cascode
+whose gate is the middle node of that state's branch, so their VDS stays
+near 0.5 V whatever the state does. The damping and cross sinks of a
+capacitor node share one cascode gated by nio, which holds their VDS while
+the node is high and passes the current in triode when it is low. The cross
+sinks are eight units in series (g = 8 Io), which keeps the half that is
 off above about 0.2 V at ss_cold with a 200 nA peak. Between filter sections
 the halves travel as the level voltages. The translinear unit is the lvt nfet
 8/2, which keeps 84% of its log slope at 0.4 uA, and the splitter and the

@@ -780,7 +780,7 @@ from 143 to 112 s, but moved cf_q1 to 3.80 kHz and compression to 2.28 dB at
 tt, which was not traced further. The next steps, in order: the cross stacks
 and the level branches in fewer devices until a whole-channel bench costs no
 more than on 72611bd, then the AGC law on that core (entry 40 on), then
-power and noise with g per section.
+power and noise with g per section. Entries 43 and 44 take the first step.
 
 
 **38. What the copy chains cost, on our own runs** (compression_q1, q10_qmax).
@@ -1085,3 +1085,74 @@ steps are a deliberate feed-through (row M) sized with the MIM and the IQ
 floor string together, and a cheaper level branch, which the stacks cannot
 replace. Attempt count: 2 structures of the stack (four and three units),
 with the 18 runs of variants and diagnostics above.
+
+**44. Level-branch and sink cascodes against simulation time** (branch
+commit 7ae10bb on the level-branch core, not in the cells; CI time,
+ten attempts, open). The core of commit c6d1a3d costs about 1.8 times the
+landed core's CPU a simulated point. Run side by side on one machine, the
+compression bench at tt took 91.5 s against 51.3 s for commit 72611bd, with
+591 and 624 points in the 2 nA transient and 3574 and 3484 in the 200 nA one,
+so the points are not the cost. A scratch copy of the 2 nA part with
+`rusage` read 1212 transient iterations against 1786, but 4.6 ms an
+iteration against 3.5 ms (about the ratio of 586 to 440 MOSFETs) and 2646 operating-point
+iterations against 1151, both under gmin stepping.
+
+We removed devices from the level branches and the cascodes on the capacitor
+and charging nodes one change at a time, and left the cross stacks alone.
+Each row is the compression bench at tt (`signoff sim signoff/ronzgf.toml
+compression --corner tt --schematic --samples 0 -j 1`) on a scratch copy, run
+at the same time as an untouched copy of c6d1a3d. CPU is user plus system
+time of the pair, and the ratio is the variant's over the reference's. The
+reference alone took 72 to 98 s as the machine's load changed, so only the
+ratio is compared. The test-mode figures are the testmode bench at tt.
+
+| Attempt | Change | CPU, s (variant / reference) | Ratio | cf_q1, kHz | peak_qmax, dB | q10_qmax | q10_q1 | Compression, dB | THD, % |
+|---|---|---|---|---|---|---|---|---|---|
+| landed | commit 72611bd | 51.3 / 91.5 | 0.56 | | | | | 10.96 | 3.25 |
+| reference | commit c6d1a3d | | 1 | 2.55 | 56.06 | 4.80 | 0.742 | 0.77 | 3.19 |
+| 1 | XMX shares XMI's cascode (m=2), XZ shares XM2's, XQ shares the cross stack's cascode (m=2) | 89.8 / 94.1 | 0.95 | 2.56 | 56.34 | 4.92 | 0.740 | 0.76 | 3.04 |
+| 2 | 1 and the level source cascodes XHC dropped | 71.7 / 86.8 | 0.83 | 2.64 | 56.24 | 4.93 | 0.757 | 0.86 | 3.08 |
+| 3 | 2 and every sink cascode dropped (stack tops and XQ on the capacitor node) | 72.0 / 89.7 | 0.80 | 2.68 | 56.70 | 4.98 | 0.740 | 1.02 | 2.99 |
+| 3a | 2 with XQ on its own cascode and the stack tops on the capacitor node | 70.9 / 84.9 | 0.83 | | | | | 0.95 | 3.13 |
+| 4 | 3 and the charging cascodes dropped | 74.8 / 90.3 | 0.83 | | | | | 2.53 | 3.43 |
+| 5 | 2 and XM2 (and XZ) on state 1's charging cascode (m=3) | 79.1 / 89.2 | 0.89 | | | | | 0.95 | 2.95 |
+| 6 | 2 with the level sources 2/8 (m=16), run at ss_cold only | | | | | | | no Q=1 peak inside 1 to 20 kHz | |
+| 7 | 2 with XHC kept in the 2P1Z | 63.8 / 72.2 | 0.88 | | | | | 0.87 | 3.15 |
+| 8 | 2 with XHC kept on state 2 of the low-pass sections | 69.8 / 79.4 | 0.88 | 2.61 | 56.34 | 4.97 | 0.750 | 0.80 | 3.03 |
+| 9 | 2 with XHC kept on both states of the low-pass sections | 89.5 / 97.9 | 0.91 | 2.58 | 56.37 | 5.00 | 0.744 | 0.75 | 2.96 |
+
+The level source cascodes were the costly part. Their 16 devices took about
+an eighth of the CPU, five times their share of the 586, while the 18
+devices of attempt 1 took about their share. Dropping the sink cascodes on top
+(attempt 3) gained nothing more and put 0.16 dB on the compression, and
+without the charging cascodes the charging devices' drain conductance raised
+the gain at 2 nA by 4.7 dB. One charging cascode for both states of a half
+(attempt 5) ran slower than attempt 2 and added 0.09 dB, which was not
+traced.
+
+XHC does set a figure. The level source's current is the Io of every term
+its branch feeds, and without the cascode its 1/4 units can move it with the
+middle node's swing, which is the likely path for the 0.09 dB of compression
+it adds at tt. Attempt 2 reads 1.07 dB at ss_cold against 0.98 dB for the reference, and
+attempt 8 reads 1.02 dB there. A longer level source (attempt 6) no longer
+matched the 1/4 pio diode, which moved Io and the tuning. The 2P1Z's own
+cascodes set nothing (attempt 7 against 2), so commit 7ae10bb keeps XHC in
+the low-pass sections only (attempt 9), together with the shared cascodes of
+attempt 1. Its figures:
+
+| Corner | cf_q1, kHz | peak_qmax, dB | q10_qmax | q10_q1 | Compression, dB | THD, % |
+|---|---|---|---|---|---|---|
+| tt | 2.58 | 56.37 | 5.00 | 0.744 | 0.75 | 2.96 |
+| ss_cold | 2.31 | 55.00 | 4.80 | 0.740 | 0.97 | 3.24 |
+| ff_hot | 2.87 | 55.60 | 4.95 | 0.745 | 0.58 | 2.57 |
+
+The reference reads 0.98 dB of compression and 3.41% THD at ss_cold. Note
+that q10_q1 sits on its 0.74 floor at ss_cold.
+
+That keeps every test-mode row but saves only about 9% of the compression
+bench against c6d1a3d, where the landed core takes 0.56 of its time. The thd
+bench at tt gains less still. Run side by side, commit 7ae10bb took 303.5 s
+against 312.4 s (THD 6.98% against 7.16%), and attempt 2 took 276.5 s against
+302.6 s in a second pair (0.91). The level source needs
+a cascode whose inner node does not cost iterations, or a source whose drain
+conductance does not move Io, before attempt 2's 17% can be had.

@@ -286,7 +286,7 @@ it reads 0.77, 0.98 and 0.60 dB of compression and Q10 of 4.80, 4.65 and 4.84
 at maximum Q at tt, ss_cold and ff_hot. It doubles the CPU time of a
 closed-loop bench and draws 507 nA at rest, and the AGC law has to be set
 again for a filter that no longer compresses, so it waits on those
-(doc/failures.md, entries 31 to 39, commit c6d1a3d).
+(doc/failures.md, entries 31 to 44, commit c6d1a3d).
 
 ## Datasheet
 

@@ -718,7 +718,7 @@ step, at tt (testmode bench on copies of commit d2ddf63, nominal otherwise):
 
 A step on every section at once moves the peak by under 0.6 dB, so the spread
 over samples is the sections' detuning against each other. The follower pair
-(6.2% a device, 4/8 lvt pfet) and the charging devices (4.1%) lead, and the
+(6.2% a device, 4/8 lvt pfet) and the charging devices (4.1%) come first, and the
 follower pair is already at the 10% a term the input and feedback terms are
 allowed. Doubling its area (8/8) left the five-sample spread where it was (51.1 to
 57.4 dB against 50.6 to 57.2 dB, same seeds), so the pair is not the whole

@@ -217,7 +217,8 @@ multiple of the state current, which the cells do not have yet.
 ## Results
 
 Every row of signoff/ronzgf.toml, from the `signoff run signoff/ronzgf.toml`
-inside one `bash .ci/run` on a clean clone of commit 467824f, whose verdict
+inside one `bash .ci/run` on a clean clone of commit 5ce09d4 (the same
+figures as the run of 467824f), whose verdict
 was SIGNOFF OPEN with 18 of 24 rows met. Every block is simulated from its
 schematic, with estimated wire loads, except the 2P1Z biquad, which is the C
 extraction of its layout in every bench. A range is the spread over the
@@ -267,8 +268,8 @@ cf_q1 and the detector sink fault by detector_gain, and
 signoff/ronzgf_biquad_2p1z.toml ended in SIGNOFF PASS: DRC and LVS clean, the
 biquad's own band-pass centre frequency within 2.8 to 4.8 kHz at every
 corner, and its planted layout fault caught by LVS. The whole `bash .ci/run`
-took 20.5 minutes on 8 cores, and `make test` printed 144.7 CPU-minutes for
-the sign-off.
+took 20.2 minutes on 8 cores, and `make test` printed 137.8 CPU-minutes for
+the sign-off (20.5 minutes and 144.7 for 467824f).
 
 At 200 nA peak the compression bench reads +2.27 dB at 2 nA and -9.12 dB at
 200 nA at tt, with 3.1% THD at Q=1, and the closed loop settles to -0.86 dB at
@@ -298,7 +299,7 @@ notes on the bias, the output hold, supply decoupling and the MIM area.
 ## Commands
 
 `make sim` runs the main job, the closed-loop channel and AGC gain benches at
-the typical corner, and prints their figures (on commit 0ef2a72 from a fresh
+the typical corner, and prints their figures (on commits 0ef2a72 and 5ce09d4 from a fresh
 clone with an empty HOME, a channel gain of 18.54 dB at 3 nA). `make test` runs the
 measurement scripts' own tests and the model's testbench, draws the 2P1Z biquad (`make layout`), runs
 `signoff run` on every configuration in signoff/, prints the CPU time that

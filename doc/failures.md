@@ -382,7 +382,9 @@ commit 263bb11 just before it, and 132.9 and 18.8 for commit 96c582a after
 it, all with the same figures). Commit 5d1b2de, with attempt 13, measured
 140.6 CPU-minutes and 19.6 minutes, with model_gain within 0.01 dB of those
 runs. Attempt 13 removes resets, so the 8 minutes more come from the load
-of the machine between runs, which these figures do not separate.
+of the machine between runs, which these figures do not separate. With
+attempt 14 the clean-clone runs of commits 467824f and 5ce09d4 measured 144.7
+and 137.8 CPU-minutes and 20.5 and 20.2 minutes, with the same figures.
 
 ## Selectivity
 

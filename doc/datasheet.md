@@ -80,6 +80,8 @@ Every logic input has an internal pull-down of about 1 nA, so an open pin reads 
 | Temperature | 0 | 27 | 70 | C |
 | IBIAS, PTAT | | 1.5 at 27 C | | nA |
 | IOUT and TP hold voltage | 0.4 | | 0.8 | V |
+| Source at IIN, resistance | 1 | | | GOhm |
+| Source at IIN, capacitance to VSS | | 0.2 | | pF |
 
 The characterised corners are tt at 1.8 V and 27 C, ss_cold (ss, 1.62 V, 0 C,
 high resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance
@@ -234,7 +236,8 @@ noise --corner tt`).
 The closed loop hides the tuning, so the tester first opens it and checks the
 filter, then closes it and checks the gain. Every step below uses VDD = 1.8 V,
 IBIAS = 1.5 nA at 27 C, IOUT and TP held at 0.6 V, and a tone at IIN from a
-source of at least 1 GOhm. A gain is the output amplitude over the input
+source of 1 GOhm with 0.2 pF to VSS, the source that the rows were
+characterised with. A gain is the output amplitude over the input
 amplitude at the tone's frequency, each taken by a discrete Fourier transform
 over 8 whole cycles.
 
@@ -253,7 +256,7 @@ Typical values are from the clean-clone CI run of commit 5d1b2de at tt.
 |---|---|---|---|---|---|---|---|
 | 1. Supply current | 0 | 0 | 0, 0 | 1 nA tone at the maximum-Q centre frequency (step 3), after 50 ms | mean VDD current over 8 cycles | at most 666 nA (1.2 uW with the bias) | 320 nA |
 | 2. Centre frequency at Q=1 | 1 | 0 | 1, 0 | 1 nA tone stepped from 1 to 20 kHz, 2 ms a point | gain on TP at each point, the peak by a parabola in log frequency through the largest three | 2.2 to 3.8 kHz | 2.75 kHz |
-| 3. Peak at maximum Q | 1 | 1 | 1, 0 | 10 pA tone stepped over 2 to 5 kHz, 10 ms a point | the largest gain on TP and its frequency | 53 to 59 dB (pending) | 56.8 dB at 3.34 kHz |
+| 3. Peak at maximum Q | 1 | 1 | 1, 0 | 10 pA tone stepped over 2 to 5 kHz, 10 ms a point | the largest gain on TP and its frequency | 53 to 59 dB (pending) | 56.8 dB at 3.34 kHz (small-signal peak, a 10 pA tone reads lower) |
 | 4. Detector on TP | 0 | 0 | 0, 1 | 3 nA tone at the frequency of step 3, after 50 ms | mean TP current over 8 cycles | a clear rise over the reading with no tone | 2.8 nA |
 | 5. Gain at 50 pA | 0 | 0 | 0, 0 | 50 pA tone at the frequency of step 3, after 50 ms | gain on IOUT | at least 40 dB | 44.1 dB |
 | 6. Gain drop | 0 | 0 | 0, 0 | 100 pA and then 100 nA tones at the frequency of step 3, 50 ms each | gain on IOUT at each level | a drop of at least 30 dB | 40.8 dB |
@@ -261,9 +264,10 @@ Typical values are from the clean-clone CI run of commit 5d1b2de at tt.
 In step 2 and step 3 a frequency grid of 200 points a decade near the peak gives
 the centre frequency to better than 0.5%. A coarse pass at 20 points a decade
 followed by a fine pass over 10% on either side of its peak saves test time.
-The maximum-Q peak was simulated only as a small-signal response, so the
-tester should confirm at 5 pA that the gain stays within 0.5 dB of its 10 pA
-value. The detector reading of step 4 lay between 2.56 and 2.79 nA over the
+The typical of step 3 is the small-signal peak of the test-mode AC bench. The
+filter already compresses at maximum Q with a tone of a few picoamperes, so a
+10 pA tone reads somewhat below that peak, and a smaller tone reads closer to
+it. The detector reading of step 4 lay between 2.56 and 2.79 nA over the
 corners in the clean-clone CI run of commit 5d1b2de, and the test pin carries
 Ipd within 10% (the tp01 row). The specification sets no limit on Ipd itself,
 so the test only shows that the AGC path is alive. The THD row needs a
@@ -309,6 +313,12 @@ frequency (10 pA rms at the output for 10 mV rms at 5 kHz, 60 pA at 20 kHz on
 nominal devices), while the signal falls by the filter's fourth-order slope. A stage after IOUT that is not
 band-limited therefore sees supply ripple above 5 kHz that the filter does not
 remove, so VDD should have a local capacitor to VSS beside the channel.
+
+The figures of this section hold for the characterised source at IIN, 1 GOhm
+with 0.2 pF to VSS. The supply moves the input pin's voltage, and a capacitive
+source turns that into input current at the tone, so the supply's share grows
+with the capacitance at IIN. An input with more capacitance therefore needs a
+quieter supply.
 
 ### MIM area
 

@@ -13,6 +13,7 @@ import channel  # noqa: E402
 import noise  # noqa: E402
 import power  # noqa: E402
 import psr  # noqa: E402
+import quiet  # noqa: E402
 import ringdown  # noqa: E402
 import startup  # noqa: E402
 import testmux  # noqa: E402
@@ -225,6 +226,28 @@ def test_ringdown(folder):
     write(folder / "ringdown.txt", {"time": time, "i(vin)": 0 * time, "i(vout)": output})
     found = ringdown.figures()
     assert found["residual_na"] == pytest.approx(0.3, rel=0.01)
+
+
+def test_quiet_reads_the_late_tone_about_its_offset(folder):
+    time = times(42e-3, 3000.0)
+    ring = 4e-9 * np.exp(-(time - 1e-3).clip(0) / 2e-3) * np.sin(2 * np.pi * 3000.0 * time) * (time > 1e-3)
+    late = 0.1e-9 * np.sqrt(2) * np.sin(2 * np.pi * 2900.0 * time + 0.3)
+    write(folder / "quiet.txt", {"time": time, "i(vout)": 2e-9 + ring + late})
+    assert quiet.figures()["residual_na"] == pytest.approx(0.1, rel=0.01)
+
+
+def test_quiet_ignores_what_died_before_the_window(folder):
+    time = times(42e-3, 3000.0)
+    ring = 4e-9 * np.exp(-(time - 1e-3).clip(0) / 1e-3) * np.sin(2 * np.pi * 3000.0 * time) * (time > 1e-3)
+    write(folder / "quiet.txt", {"time": time, "i(vout)": -1e-9 + ring})
+    assert quiet.figures()["residual_na"] < 1e-6
+
+
+def test_quiet_run_too_short(folder):
+    time = times(35e-3, 3000.0)
+    write(folder / "quiet.txt", {"time": time, "i(vout)": 0 * time})
+    with pytest.raises(MeasureError, match="outside the run"):
+        quiet.figures()
 
 
 def test_detector_reading():

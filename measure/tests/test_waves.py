@@ -11,7 +11,7 @@ sys.path.insert(0, str(MEASURE))
 from waves import MeasureError, read_table, read_values  # noqa: E402
 
 SCRIPTS = ["testmode", "agc_gain", "thd", "psr", "agc_step", "ringdown", "power", "channel", "startup", "noise", "testmux",
-           "compression"]
+           "compression", "quiet"]
 
 
 def test_real_and_complex_columns(tmp_path):
@@ -78,7 +78,7 @@ def test_script_with_garbled_files_fails(tmp_path, script):
     for name in ["testmode_q1", "testmode_qmax", "gain_50pa", "gain_100pa", "gain_100na_qmax", "gain_100na_q1", "thd_q1",
                  "thd_qmax", "psr_input", "psr_supply", "agc_step", "ringdown", "power", "channel_04", "channel_08",
                  "channel_open", "startup", "noise_ac", "noise_spectrum", "mux_direct_04", "mux_tp_04", "mux_direct_08",
-                 "mux_tp_08", "mux_tone", "compression_2na", "compression_200na"]:
+                 "mux_tp_08", "mux_tone", "compression_2na", "compression_200na", "quiet"]:
         (tmp_path / f"{name}.txt").write_text("time i(vin) i(vout)\n0 0 0\n1e-5 1e-9 garbled\n")
     for pair in ["pair1", "pair2"]:
         (tmp_path / pair).mkdir()

@@ -16,10 +16,8 @@ Xsumc sumin sum VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 
 * translinear loop
 * All four loop devices are built from one lvt unit, since a wider M2 and M3 had a smaller
 * slope factor and sped up the attack. M2 and M3 sit in a p-well tied to the capacitor node.
-* The cascode holds M2's drain at M3's drain voltage in steady state, because the lvt
-* unit's drain conductance otherwise raised Ipd by about 17 percent. Its gate comes from
-* a replica of the level and M3 stack, because M2's drain carries the rectified signal
-* and the cascode's gate capacitance would carry it past the capacitor into M4 and M5.
+* The cascode holds M2's drain at M3's drain voltage, because the lvt unit's drain
+* conductance otherwise raised Ipd by about 17 percent.
 Xm1 sumin sumin VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ narrow and long keeps sumin above 0.2 V at 0.3 nA
 Xm2 drain2 sumin cap cap sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ twenty M1 units lift the capacitor node clear of the sinks
 Xm3 gate gate cap cap sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches M2
@@ -28,16 +26,19 @@ Xlevel level level gate gate sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=20 as=0.32
 Xcascode sense levelc drain2 drain2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=20 as=0.3218 ad=0.1218 ps=1.62 pd=1.42 $ wire spread over the twenty units
 
 * cascode bias
+* M2's drain carries the rectified sum, so the cascode's gate is a copy of M1's gate lifted
+* by one level diode, away from the nodes between the capacitor and M4. M2's drain then
+* follows M3's drain in steady state and through an attack.
+Xsumr sumr sum VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
+Xm1r sumr sumr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches M1
 Xfeedc levelc pslow VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ I_LPF, wire
-Xlevelc levelc levelc gatec gatec sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=20 as=0.3218 ad=0.1218 ps=1.62 pd=1.42 $ matches the level diode, wire
-Xm3c gatec gatec cap cap sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matches M3
+Xlevelc levelc levelc sumr sumr sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 m=20 as=0.3218 ad=0.1218 ps=1.62 pd=1.42 $ matches the cascode, wire
 * The sink is mirrored from a copy of the same pslow unit that feeds M3, because the
-* DC gain Ipd/Isum is I_LPF over (sink - 2 I_LPF) and independent sources would set it.
+* DC gain Ipd/Isum is I_LPF over (sink - I_LPF) and independent sources would set it.
 Xsinkref nsink pslow VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ wire
 Xnsink nsink nsink VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xsink1 cap nsink VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ three units sink M3's, the replica's and M2's I_LPF, wire
+Xsink1 cap nsink VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=4.29 ps=2.58 pd=6.58 $ two units sink 2 I_LPF, wire
 Xsink2 cap nsink VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Xsink3 cap nsink VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * integrating capacitor, 8 x 1.8 pF
 Xc1 cap VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

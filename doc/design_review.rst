@@ -369,3 +369,10 @@ the cells (doc/failures.md, entries 31 to 39).
        and still estimates about 0.04 a loop, five times the budget, with the
        channel at 507 nA at rest (entry 35).
      - inner_node_budget, power; open
+   * - 34
+     - With no input, the sensing cascode's gate carried the rectified sum
+       past the capacitor into Ipd, and 8 of 60 mismatch samples whistled at
+       1.4 to 4.9 nA.
+     - serious
+     - Cascode gate from a copy of M1's gate and a level diode (entry 45).
+     - quiet, 20 samples a corner

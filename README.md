@@ -51,6 +51,14 @@ into a second splitter biased at Io/10, so its rectified sum never falls
 below a floor (0.6 nA at tt, where Ib reads 0.30 nA because of DIBL in the
 loop device) and the gain is bounded at Q = 5 with no signal.
 
+In the integrator the charging device's drain carries the rectified sum, so
+the cascode on that drain takes its gate from a copy of the input diode's gate
+lifted by one level diode, rather than from the level node. The rectified
+signal then reaches Ipd only through the integrating capacitor. Otherwise mismatch, which leaves a DC
+offset at the output and so a part of the sum at the tone itself, closes a
+linear loop round the filter at maximum Q, and the channel whistles with no
+input (the quiet row).
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -83,13 +91,13 @@ extracted from its layout. Each figure names the run that gave it.
 | Qmin | closed-loop gain -0.86 dB at 100 nA | agc_gain bench in the CI run of commit 5d1b2de, gain_100na_db |
 | Q10 | 0.80 at Q=1 and 2.49 at maximum Q, against 0.92 and 5.6 for an OZGF | testmode bench on commit 55b6d4c |
 | Gain at Q=1, 200 nA peak | 11.4 dB under its 2 nA value, THD 3.1% | compression bench in the CI run of commit 5d1b2de |
-| Detector pole | 32.5 Hz releasing (4.90 ms), 17.6 Hz attacking (9.02 ms), for 10x steps from 1 nA at the splitter's input | detector bench on commit 75a002c |
-| Detector gain and floor | Ipd 1.083 times the rectified sum at 5 nA, floor 0.604 nA with no input | detector bench on commit 75a002c |
+| Detector pole | 33.1 Hz releasing (4.80 ms), 17.9 Hz attacking (8.89 ms), for 10x steps from 1 nA at the splitter's input | detector bench on commit 43224a6 |
+| Detector gain and floor | Ipd 1.085 times the rectified sum at 5 nA, floor 0.604 nA with no input | detector bench on commit 43224a6 |
 | C_LPF | 14.5 pF MIM, I_LPF about 0.12 nA | ronzgf_agc_lpf |
 | Cascode lines | vcc three nfet VGS up on 4.5 nA, casb its middle tap, vpc three lvt pfet VSG down on 3 nA | ronzgf_bias |
 
 Quiescent supply current of each block, closed loop with no signal, from the
-quiescent bench at tt on commit 912e39b:
+quiescent bench at tt on commit 43224a6:
 
 | Block | Current |
 |---|---|
@@ -98,10 +106,10 @@ quiescent bench at tt on commit 912e39b:
 | three ronzgf_biquad_lp | 93.0 nA |
 | ronzgf_biquad_2p1z | 30.7 nA |
 | ronzgf_output | 9.0 nA |
-| detector splitter and AGC chain | 9.5 nA |
+| detector splitter and AGC chain | 10.2 nA |
 | ronzgf_qcontrol | 0.46 nA |
 | ronzgf_testmux | 0.02 nA |
-| total from VDD | 171 nA (0.31 uW) |
+| total from VDD | 172 nA (0.31 uW) |
 
 ### Mismatch
 

@@ -208,8 +208,8 @@ level rises, from 43 dB at 50 pA to about -1 dB at 100 nA.
 ![AGC steps](step.png)
 
 The model's gain and Ipd through 40 dB steps up and down, 60 ms a level
-(`make sweeps`). The detector attacks with 9.0 ms and releases with 4.9 ms
-(detector bench at tt on commit 75a002c). The model's gain comes within 1 dB
+(`make sweeps`). The detector attacks with 8.9 ms and releases with 4.8 ms
+(detector bench at tt on commit 43224a6). The model's gain comes within 1 dB
 of its final value 5.2 to 5.5 ms after a step up and 12.3 to 12.9 ms after a
 step down. The dashed lines are the transistors' gain, cycle by cycle, in
 the agc_step bench of the clean-clone CI run of commit f20f3dc at tt, drawn
@@ -242,8 +242,8 @@ amplitude at the tone's frequency, each taken by a discrete Fourier transform
 over 8 whole cycles.
 
 The waits follow from the time constants of the loop. The detector integrator
-attacks with 9.0 ms and releases with 4.9 ms (detector bench at tt on commit
-75a002c), a 40 dB step settles within 1 dB in 10.5 to 11.7 ms over the corners,
+attacks with 8.9 ms and releases with 4.8 ms (detector bench at tt on commit
+43224a6), a 40 dB step settles within 1 dB in 10.5 to 11.7 ms over the corners,
 and the loop may drift by a few tenths of a dB for a while after that, so we
 wait 50 ms after any change of level, pin or supply before a closed-loop
 reading. In test mode the loop is open and only the filter settles. Its 584 Hz

@@ -1158,3 +1158,78 @@ against 312.4 s (THD 6.98% against 7.16%), and attempt 2 took 276.5 s against
 302.6 s in a second pair (0.91). The level source needs
 a cascode whose inner node does not cost iterations, or a source whose drain
 conductance does not move Io, before attempt 2's 17% can be had.
+
+## Quiet closed loop
+
+**45. The closed loop whistled with no input on one mismatch sample in
+eight** (quiet, met by attempts 1 and 3, and attempt 3 kept). The quiet bench
+leaves the closed loop with no input and a 10 pA, 0.1 ms pulse at 1 ms, and
+reads the output's rms from 31 to 41 ms (`signoff sim signoff/ronzgf.toml
+quiet --corner C`, 20 fixed-seed samples a corner). On the cells of commit
+3a19537:
+
+| Corner | Samples over 0.01 nA, residual in nA | Largest of the others, nA |
+|---|---|---|
+| tt | 2: 4.04, 8: 2.13, 19: 0.171, 20: 1.35 | 2.6e-5 |
+| ss_cold | 8: 1.83, 20: 1.43 | 3.7e-4 |
+| ff_hot | 2: 2.94, 8: 1.40, 17: 4.88 | 1.2e-4 |
+
+The three ff_hot samples hold tones of 2.92, 3.26 and 3.34 kHz over the
+window, read from their zero crossings. Cause: in ronzgf_agc_lpf the sensing
+cascode took its gate from the level node, and its source is M2's drain,
+which carries the rectified sum. The level node and the gate of M4 and M5
+are diode nodes at I_LPF, so the cascode's gate capacitance carried the
+rectified signal past the integrating capacitor into Ipd. Mismatch leaves a
+DC offset at the output, the detector splitter's sum then has a part at the
+tone itself, and this path closed a linear loop round the filter at maximum
+Q. The same path shows in the detector bench at ff_hot, where Ipd fell from
+1.32 to 0.86 nA just after the 10x step up, before it rose.
+
+| Attempt | Cascode gate | quiet, largest of 20 at tt / ss_cold / ff_hot, nA | det_gain at tt / ss_cold / ff_hot | attack at tt / ss_cold / ff_hot, ms |
+|---|---|---|---|---|
+| before | level node | 4.04 / 1.83 / 4.88 | 1.083 / 1.075 / 1.033 | 9.02 / 10.58 / 8.63 |
+| 1 | replica of the level diode and M3 on the capacitor node, its I_LPF returned by a third sink unit (commit d7bed20) | 7.7e-6 / 1.07e-5 / 8.8e-6 | 1.078 / 1.086 / 1.005 | 8.82 / 10.50 / 8.30 |
+| 2 | level diode on an lvt pfet follower (1/4) whose gate is the capacitor node | not run | 1.084 / 1.108 / not found | 9.17 / 10.86 / not found |
+| 3 | copy of M1's gate (pfet mirror of the sum into an M1 unit) lifted by one level diode (commit 43224a6) | 2.6e-5 / 1.2e-5 / 5.6e-6 | 1.085 / 1.076 / 1.041 | 8.89 / 10.50 / 7.34 |
+
+Adding devices to a cell moves the mismatch draws of the devices after it, so
+a sample number is a new draw after such a change. A copy of the old cells
+with attempt 1's four devices added unconnected, which gives the other
+devices attempt 1's draws, failed 6, 5 and 2 of the 20 samples at tt, ss_cold
+and ff_hot (largest 7.07, 5.87 and 8.75 nA), where attempt 1 leaves every
+sample under 1.1e-5 nA.
+
+Attempt 1 moved the DC law, because the third sink unit's drain is the
+capacitor node. Over the law's range (0.16 to 0.40 V on the capacitor at tt)
+a unit sink's current rises by 4.6% and the replica's feed falls by 1.1%, so
+M2's share grows with the level. The detector bench at tt read Ipd 3.8% above
+the old law at the floor, equal at 4.5 nA and 3.4% below it at 107 nA, and the
+law's floor now rested on the difference of three sink units and two feeds.
+`make mismatch-gain` read 42.77, 48.21, 42.66 and 37.12 dB, and sample 3 had
+not settled by the end of its run (0.109 dB over the last 8 cycles).
+
+Attempt 2 returns nothing into the capacitor, but the follower's VSG tracks
+M3's VGS badly (0.174 against 0.170 V at tt, 0.264 against 0.199 V at
+ss_cold, 0.086 against 0.141 V at ff_hot, at I_LPF). At ff_hot Ipd stopped at
+2.4 nA, most likely because the bias sat 55 mV low there and left M2 without
+drain voltage.
+
+Attempt 3 also returns nothing into the capacitor. Its bias is VGS(Isum +
+I_LPF) of an M1 unit plus the level diode's VGS, so M2's drain sits at M1's
+gate voltage, which equals M3's drain voltage whenever Ipd follows the sum.
+The law at tt lies within 0.3% of the old one from the floor to 107 nA, and
+`make mismatch-gain` reads 43.08, 48.59, 47.08, 45.80 and 42.84 dB. The faster
+attack at ff_hot comes from M2's drain. On the old cells it fell from 95 mV to
+8 mV over the capacitor at the 10x step and took the whole attack to recover
+(38 mV at 3 ms, 76 mV at 12 ms), so M2 ran in its linear region, while attempt
+3 holds it at 98 to 100 mV from 1.5 ms on. The startup bench at ff_hot reads
+7.86 ms against 17.6 ms, and agc_step at ff_hot an overshoot of 0.021 dB.
+
+The transistors' closed-loop gain fell at tt. agc_gain reads 43.89 dB at
+50 pA against 44.1 dB in the CI run of commit 467824f, and the model bench's
+transistor gain at 100 nA reads -3.13 against -2.93 dB on commit 3a19537, so
+model_gain at tt rose from 1.89 to 2.06 dB, over its 2 dB. The law at tt is
+the old one, so the change comes from the removed path. The likely
+mechanism, not traced further, is the ripple that the old path put on Ipd and
+IQ at the rectified signal's frequencies. model_gain stays on the pending list
+with its new figures.

@@ -41,6 +41,7 @@ PARAMETERS = {
     "agc_overshoot": "AGC overshoot",
     "startup": "Start-up time",
     "ringdown": "Ring-down residual",
+    "quiet": "Residual with no input",
     "noise": "Input noise",
     "mux_gain": "Test mux gain error",
     "peak_qmax": "Peak gain at maximum Q",

@@ -11,7 +11,9 @@ set wr_vecnames
 save i(vout)
 
 * the loop rests at its operating point until the pulse at 1 ms
-tran 5u 42m
+* A 10 us step reads the residuals of a 5 us step within 1% on 20 samples at
+* tt, ringing or quiet, for 70% of the CPU.
+tran 10u 42m
 wrdata quiet.txt i(vout)
 .endc
 .end

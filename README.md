@@ -88,9 +88,9 @@ extracted from its layout. Each figure names the run that gave it.
 | IZ | Io/10, a 0.8/10 charging device against 3.3/4 | device ratio |
 | CF at Q=1 | 2.75 kHz | testmode bench on commit 55b6d4c, cf_q1_khz |
 | Qmax | test-mode peak 56.8 dB at 3.34 kHz, IQ floor about 0.2 nA | testmode bench on commit 55b6d4c, peak_qmax_db |
-| Qmin | closed-loop gain -0.86 dB at 100 nA | agc_gain bench in the CI run of commit 5d1b2de, gain_100na_db |
+| Qmin | closed-loop gain -1.07 dB at 100 nA | agc_gain bench in the CI run of commit fb6b38c, gain_100na_db |
 | Q10 | 0.80 at Q=1 and 2.49 at maximum Q, against 0.92 and 5.6 for an OZGF | testmode bench on commit 55b6d4c |
-| Gain at Q=1, 200 nA peak | 11.4 dB under its 2 nA value, THD 3.1% | compression bench in the CI run of commit 5d1b2de |
+| Gain at Q=1, 200 nA peak | 11.4 dB under its 2 nA value, THD 3.1% | compression bench in the CI run of commit fb6b38c |
 | Detector pole | 33.1 Hz releasing (4.80 ms), 17.9 Hz attacking (8.89 ms), for 10x steps from 1 nA at the splitter's input | detector bench on commit 43224a6 |
 | Detector gain and floor | Ipd 1.085 times the rectified sum at 5 nA, floor 0.604 nA with no input | detector bench on commit 43224a6 |
 | C_LPF | 14.5 pF MIM, I_LPF about 0.12 nA | ronzgf_agc_lpf |
@@ -225,9 +225,8 @@ multiple of the state current, which the cells do not have yet.
 ## Results
 
 Every row of signoff/ronzgf.toml, from the `signoff run signoff/ronzgf.toml`
-inside one `bash .ci/run` on a clean clone of commit 5ce09d4 (the same
-figures as the run of 467824f), whose verdict
-was SIGNOFF OPEN with 18 of 24 rows met. Every block is simulated from its
+inside one `bash .ci/run` on a clean clone of commit fb6b38c, whose verdict
+was SIGNOFF OPEN with 19 of 25 rows met. Every block is simulated from its
 schematic, with estimated wire loads, except the 2P1Z biquad, which is the C
 extraction of its layout in every bench. A range is the spread over the
 fixed-seed mismatch samples of that corner. Rows marked pending stand in
@@ -236,29 +235,30 @@ signoff/pending with their reasons.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | cf_q1, test mode at Q=1 | 2.2 to 3.8 kHz | 2.75 | 2.36 | 2.83 | met |
-| gain_50pa | at least 40 dB | 44.1 | 43.5 | 44.3 | met |
-| gain_drop, 100 pA to 100 nA | at least 30 dB | 40.8 | 40.8 | 37.5 | met |
-| thd_200na, 5 samples | at most 5% | 5.6 to 16.2 | 7.0 to 17.7 | 8.0 to 14.3 | pending |
-| psr, 20 samples | at most 10 pA | 0.72 to 5.41 | 0.67 to 5.21 | 0.74 to 4.90 | met |
-| agc_settle | at most 20 ms | 10.5 | 11.7 | 11.7 | met |
-| power, 1 nA input | at most 1.2 uW | 0.575 | | | met |
-| model_gain, model against transistors | at most 2 dB | 1.89 | 2.51 | 2.47 | pending |
-| function_tt, 3 nA | 10 to 50 dB | 18.5 | | | met |
-| function, 3 nA | 10 to 50 dB | 18.5 | 17.8 | 21.2 | met |
-| agc_overshoot | at most 2 dB | 0.02 | 0.03 | 0.04 | met |
-| startup | at most 20 ms | 10.2 | 10.6 | 17.6 | met |
-| ringdown, 5 samples | at most 1 nA | 0.001 to 0.48 | 0.0003 to 0.087 | 0.0001 to 0.005 | met |
+| gain_50pa | at least 40 dB | 43.9 | 43.3 | 43.8 | met |
+| gain_drop, 100 pA to 100 nA | at least 30 dB | 40.9 | 40.8 | 38.8 | met |
+| thd_200na, 5 samples | at most 5% | 5.8 to 16.6 | 6.5 to 18.1 | 5.7 to 18.5 | pending |
+| psr, 20 samples | at most 10 pA | 0.64 to 5.59 | 0.61 to 5.38 | 0.75 to 5.08 | met |
+| agc_settle | at most 20 ms | 10.5 | 11.7 | 10.8 | met |
+| power, 1 nA input | at most 1.2 uW | 0.567 | | | met |
+| model_gain, model against transistors | at most 2 dB | 1.99 | 2.60 | 2.02 | pending |
+| function_tt, 3 nA | 10 to 50 dB | 18.4 | | | met |
+| function, 3 nA | 10 to 50 dB | 18.4 | 17.7 | 20.5 | met |
+| agc_overshoot | at most 2 dB | 0.02 | 0.03 | 0.02 | met |
+| startup | at most 20 ms | 9.0 | 10.3 | 7.9 | met |
+| ringdown, 5 samples | at most 1 nA | 0.002 to 0.28 | 0.0006 to 0.058 | 0.0001 to 0.006 | met |
 | noise (stretch) | at most 10 pA | 6.3 | 5.7 | 9.3 | met |
-| mux_gain (stretch) | at most 0.5 dB | 2e-6 | 3e-6 | 5e-6 | met |
-| peak_qmax (project), 5 samples | 53 to 59 dB | 51.7 to 61.8 | 49.8 to 59.5 | 48.7 to 54.7 | pending |
+| mux_gain (stretch) | at most 0.5 dB | 1e-6 | 2e-6 | 4e-6 | met |
+| peak_qmax (project), 5 samples | 53 to 59 dB | 52.4 to 61.1 | 50.6 to 58.2 | 49.3 to 55.0 | pending |
 | q10_qmax (project) | 4.5 to 6.7 | 2.49 | 2.79 | 2.28 | pending |
 | q10_q1 (project) | 0.74 to 1.1 | 0.798 | 0.782 | 0.694 | pending |
 | compression_q1 (project) | -1 to 1 dB | 11.4 | 10.8 | 9.3 | pending |
-| detector_gain (project), detector block | 0.8 to 1.25 | 1.083 | 1.075 | 1.033 | met |
-| open_pins (project) | 10 to 50 dB | 18.5 | 17.8 | 21.2 | met |
+| detector_gain (project), detector block | 0.8 to 1.25 | 1.085 | 1.076 | 1.041 | met |
+| quiet (project), 20 samples | at most 0.01 nA | 4e-7 to 1.1e-5 | 4e-7 to 1.6e-5 | 2e-7 to 5.9e-6 | met |
+| open_pins (project) | 10 to 50 dB | 18.4 | 17.7 | 20.5 | met |
 | open_pins_supply (project) | 90 to 110% | 100 | 100 | 100 | met |
-| tp10 (project) | -3 to 3 dB | -0.007 | -0.011 | -0.002 | met |
-| tp01 (project) | -10 to 10% | 5.7 | 4.4 | 6.4 | met |
+| tp10 (project) | -3 to 3 dB | -0.005 | -0.012 | -0.0002 | met |
+| tp01 (project) | -10 to 10% | 5.7 | 4.5 | 6.4 | met |
 | tp00 (project) | at most 0.05 nA | 0.0012 | 0.0008 | 0.0010 | met |
 | tp11 (project) | at most 0.05 nA | 0.0009 | 0.0007 | 0.0007 | met |
 
@@ -267,25 +267,27 @@ transistors with the 2P1Z extracted, dB):
 
 | Level | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 100 pA | 38.51 / 39.87 | 38.03 / 39.20 | 38.53 / 40.59 |
-| 3 nA | 18.17 / 18.69 | 17.82 / 17.92 | 18.83 / 21.31 |
-| 100 nA | -1.04 / -2.93 | -1.25 / -3.76 | -0.96 / -0.07 |
+| 100 pA | 38.50 / 39.76 | 38.04 / 39.09 | 38.29 / 40.17 |
+| 3 nA | 18.13 / 18.53 | 17.79 / 17.80 | 18.60 / 20.62 |
+| 100 nA | -1.14 / -3.13 | -1.32 / -3.92 | -1.27 / -1.30 |
 
 In the same run both planted circuit faults were caught, the bias fault by
 cf_q1 and the detector sink fault by detector_gain, and
 signoff/ronzgf_biquad_2p1z.toml ended in SIGNOFF PASS: DRC and LVS clean, the
 biquad's own band-pass centre frequency within 2.8 to 4.8 kHz at every
 corner, and its planted layout fault caught by LVS. The whole `bash .ci/run`
-took 20.2 minutes on 8 cores, and `make test` printed 137.8 CPU-minutes for
-the sign-off (20.5 minutes and 144.7 for 467824f).
+took 19.6 minutes on 8 cores, beside a clean clone of commit c533458 that ran
+at the same time, and `make test` printed 81.2 CPU-minutes for the sign-off
+against 69.3 for that copy (1.17 times).
 
 At 200 nA peak the compression bench reads +2.27 dB at 2 nA and -9.12 dB at
-200 nA at tt, with 3.1% THD at Q=1, and the closed loop settles to -0.86 dB at
+200 nA at tt, with 3.1% THD at Q=1, and the closed loop settles to -1.07 dB at
 100 nA. The filter loses about 3 dB a section there because the half that is
 off collapses to a few pA (doc/failures.md, entry 21), and the closed loop
 makes up for it with Q, which is why thd_200na stays open. The same
 compression is why the model, whose sections are linear, needs a measured
-compression law and still misses model_gain at ss_cold and ff_hot (entry 30).
+compression law and still misses model_gain at ss_cold and ff_hot (entries 30
+and 46).
 
 A rebuilt core that follows its state equations is designed but not yet in
 the cells. Each state reaches the gates that need it through a level branch
@@ -307,8 +309,8 @@ notes on the bias, the output hold, supply decoupling and the MIM area.
 ## Commands
 
 `make sim` runs the main job, the closed-loop channel and AGC gain benches at
-the typical corner, and prints their figures (on commits 0ef2a72 and 5ce09d4 from a fresh
-clone with an empty HOME, a channel gain of 18.54 dB at 3 nA). `make test` runs the
+the typical corner, and prints their figures (on commit fb6b38c from a fresh
+clone with an empty HOME, a channel gain of 18.38 dB at 3 nA). `make test` runs the
 measurement scripts' own tests and the model's testbench, draws the 2P1Z biquad (`make layout`), runs
 `signoff run` on every configuration in signoff/, prints the CPU time that
 signoff and its simulators took, and then prints signoff/pending.

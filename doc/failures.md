@@ -1233,3 +1233,29 @@ the old one, so the change comes from the removed path. The likely
 mechanism, not traced further, is the ripple that the old path put on Ipd and
 IQ at the rectified signal's frequencies. model_gain stays on the pending list
 with its new figures.
+
+**46. The model bench stopped at ss_cold on the mended detector**
+(model_gain, still open). The bench's compression staircase read the 316 nA
+level's two read cycles 0.145 dB apart at ss_cold, over the bench's own
+0.1 dB, so the model bench gave no figure there. The spread came from the
+time step and not from the circuit. On the same staircase at ss_cold:
+
+| Cells | Largest step | Tone, Hz | Spread at 316 nA, dB |
+|---|---|---|---|
+| commit 43224a6 | 1/32 cycle | 2363.77947 | 0.145 |
+| commit 43224a6 | 1/32 cycle | 2363.77634 | 0.089 |
+| commit 43224a6 | 1/64 cycle | 2363.77947 | 0.028 |
+| commit 43224a6 | 1/128 cycle | 2363.77947 | 0.032 |
+| commit 3a19537 | 1/32 cycle | 2363.77947 | 0.175 |
+| commit 3a19537, CI run | 1/32 cycle | 2363.77634 | 0.067 |
+
+The six levels' gains at 1/64 and 1/128 cycle agree within 0.1 dB, and the
+run at 1/64 took 10.6 CPU-seconds against 23.0 at 1/32 (with the tone 3 ppm
+lower, run beside it), so commit 00e6b4a
+sets 1/64. The model bench then reads model_gain 1.99, 2.60 and 2.02 dB at
+tt, ss_cold and ff_hot (`signoff sim`, commit 00e6b4a).
+
+The quiet bench runs at a 10 us step since commit fb6b38c. On the cells of
+commit 3a19537 at tt it reads samples 2, 8, 19 and 20 at 4.02, 2.15, 0.171 and
+1.36 nA against 4.04, 2.13, 0.171 and 1.35 nA at 5 us, and every other sample
+under 1.2e-5 nA, in 321 against 449 CPU-seconds for the 20 samples.

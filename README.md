@@ -138,10 +138,10 @@ first after that correction. The even harmonics therefore come mostly from the l
 own translinear devices, which carry the other half's state in the half that
 is off, rather than from the small bias units.
 
-`make mismatch-gain` on commit c91e3de read a closed-loop 50 pA gain of 42.7,
-39.6, 45.9, 43.4 and 44.9 dB over the five fixed-seed samples at tt. The
-gain_50pa row is judged on the nominal run, so the sample at 39.6 dB is
-listed in signoff/pending.
+`make mismatch-gain` on commit 43224a6 read a closed-loop 50 pA gain of
+43.1, 48.6, 47.1, 45.8 and 42.8 dB over the five fixed-seed samples at tt,
+every one over the 40 dB of gain_50pa, which the sign-off judges on the
+nominal run.
 
 ## Model
 

@@ -44,7 +44,11 @@ The run below is one `make crossings` on commit c91e3de, with the cells
 that share the cascode lines of ronzgf_bias and the 2P1Z biquad extracted
 from its layout (signoff's own lines say "on the schematic" for every row of
 this configuration, but the biquad is the extracted one). Every other block
-is the schematic, with nominal devices and no mismatch.
+is the schematic, with nominal devices and no mismatch. The detector, testmux
+and power lines were run again, bench by bench with `signoff sim
+signoff/crossings/ronzgf_crossings.toml BENCH`, on commit 9ee5365, whose
+integrator biases its sensing cascode from a copy of the input diode's gate
+(doc/failures.md, entry 45).
 
 | Bench | Figure | ss_cold_hv | ff_hot_lv | ff_rc_high | ss_rc_low | Limit | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,15 +57,16 @@ is the schematic, with nominal devices and no mismatch.
 | testmode | q10_qmax | 2.514 | 2.534 | 2.747 | 2.325 | 4.5 to 6.7 | missed at all four |
 | testmode | q10_q1 | 0.797 | 0.682 | 0.787 | 0.807 | 0.74 to 1.1 | missed at ff_hot_lv |
 | testmode | peak_q1_db | 2.71 | -0.14 | 2.39 | 3.19 | no row | |
-| detector | attack_ms | 8.45 | 10.42 | 9.55 | 7.85 | no row | |
-| detector | release_ms | 5.12 | 4.72 | 5.42 | 4.48 | no row | |
-| testmux | tp10_error_db | -0.0007 | -0.0028 | -0.0012 | -0.0001 | -3 to 3 | met |
-| testmux | tp01_error_pct | 5.02 | 6.56 | 6.03 | 5.40 | -10 to 10 | met |
+| detector | attack_ms | 8.67 | 8.77 | 9.85 | 7.95 | no row | |
+| detector | release_ms | 5.01 | 4.59 | 5.26 | 4.36 | no row | |
+| detector | det_gain | 1.158 | 0.981 | 1.088 | 1.081 | 0.8 to 1.25 at the corners | met |
+| testmux | tp10_error_db | -0.0028 | 0.0006 | -0.0077 | -0.0007 | -3 to 3 | met |
+| testmux | tp01_error_pct | 5.02 | 6.57 | 6.04 | 5.41 | -10 to 10 | met |
 | testmux | tp00_na | 0.0016 | 0.0001 | 0.0012 | 0.0012 | at most 0.05 | met |
-| testmux | tp11_na | 0.0020 | 0.0002 | 0.0009 | 0.0015 | at most 0.05 | met |
-| testmux | error_db (stretch) | 6.4e-8 | 3.9e-6 | 2.7e-6 | 1.9e-6 | at most 0.5 | met |
-| power | total_uw | 0.563 | 0.672 | 0.580 | 0.574 | at most 1.2 | met |
-| power | gain_1na_db | 24.44 | 28.82 | 25.76 | 25.83 | no row | |
+| testmux | tp11_na | 0.0020 | 0.0002 | 0.0009 | 0.0011 | at most 0.05 | met |
+| testmux | error_db (stretch) | 1.1e-6 | 4.2e-6 | 1.7e-6 | 4.1e-7 | at most 0.5 | met |
+| power | total_uw | 0.557 | 0.639 | 0.570 | 0.567 | at most 1.2 | met |
+| power | gain_1na_db | 24.29 | 28.03 | 25.55 | 25.69 | no row | |
 
 The power row binds at the typical corner only, and is held here for
 information. The detector's poles stay within 20% of their typical values at

@@ -59,7 +59,7 @@ integrator biases its sensing cascode from a copy of the input diode's gate
 | testmode | peak_q1_db | 2.71 | -0.14 | 2.39 | 3.19 | no row | |
 | detector | attack_ms | 8.67 | 8.77 | 9.85 | 7.95 | no row | |
 | detector | release_ms | 5.01 | 4.59 | 5.26 | 4.36 | no row | |
-| detector | det_gain | 1.158 | 0.981 | 1.088 | 1.081 | 0.8 to 1.25 at the corners | met |
+| detector | det_gain | 1.158 | 0.981 | 1.088 | 1.081 | no row (0.8 to 1.25 at the corners) | |
 | testmux | tp10_error_db | -0.0028 | 0.0006 | -0.0077 | -0.0007 | -3 to 3 | met |
 | testmux | tp01_error_pct | 5.02 | 6.57 | 6.04 | 5.41 | -10 to 10 | met |
 | testmux | tp00_na | 0.0016 | 0.0001 | 0.0012 | 0.0012 | at most 0.05 | met |

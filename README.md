@@ -54,10 +54,10 @@ loop device) and the gain is bounded at Q = 5 with no signal.
 In the integrator the charging device's drain carries the rectified sum, so
 the cascode on that drain takes its gate from a copy of the input diode's gate
 lifted by one level diode, rather than from the level node. The rectified
-signal then reaches Ipd only through the integrating capacitor. Otherwise mismatch, which leaves a DC
-offset at the output and so a part of the sum at the tone itself, closes a
-linear loop round the filter at maximum Q, and the channel whistles with no
-input (the quiet row).
+signal then reaches Ipd only through the integrating capacitor. Mismatch
+leaves a DC offset at the output, so the sum carries a part at the tone
+itself, and any path that skipped the capacitor would close a linear loop
+round the filter at maximum Q (the quiet row holds this).
 
 ## Pins
 

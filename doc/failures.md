@@ -1228,8 +1228,9 @@ attack at ff_hot comes from M2's drain. On the old cells it fell from 95 mV to
 The transistors' closed-loop gain fell at tt. agc_gain reads 43.89 dB at
 50 pA against 44.1 dB in the CI run of commit 467824f, and the model bench's
 transistor gain at 100 nA reads -3.13 against -2.93 dB on commit 3a19537, so
-model_gain at tt rose from 1.89 to 2.06 dB, over its 2 dB. The law at tt is
-the old one, so the change comes from the removed path. The likely
+model_gain at tt rose from 1.89 to 2.06 dB with the staircase step of that
+time (1.99 dB after entry 46). The law at tt is the old one, so the change
+comes from the removed path. The likely
 mechanism, not traced further, is the ripple that the old path put on Ipd and
 IQ at the rectified signal's frequencies. model_gain stays on the pending list
 with its new figures.
@@ -1251,8 +1252,7 @@ time step and not from the circuit. On the same staircase at ss_cold:
 
 The six levels' gains at 1/64 and 1/128 cycle agree within 0.1 dB, and the
 run at 1/64 took 10.6 CPU-seconds against 23.0 at 1/32 (with the tone 3 ppm
-lower, run beside it), so commit 00e6b4a
-sets 1/64. The model bench then reads model_gain 1.99, 2.60 and 2.02 dB at
+lower, run beside it), so commit 00e6b4a sets 1/64. The model bench then reads model_gain 1.99, 2.60 and 2.02 dB at
 tt, ss_cold and ff_hot (`signoff sim`, commit 00e6b4a).
 
 The quiet bench runs at a 10 us step since commit fb6b38c. On the cells of

@@ -278,7 +278,9 @@ biquad's own band-pass centre frequency within 2.8 to 4.8 kHz at every
 corner, and its planted layout fault caught by LVS. The whole `bash .ci/run`
 took 19.6 minutes on 8 cores, beside a clean clone of commit c533458 that ran
 at the same time, and `make test` printed 81.2 CPU-minutes for the sign-off
-against 69.3 for that copy (1.17 times).
+against 69.3 for that copy (1.17 times). The last run, on a clean clone of commit
+27811bc with nothing else running, wrote the same values file in 7.9 minutes,
+and `make test` printed 55.8 CPU-minutes for the sign-off.
 
 At 200 nA peak the compression bench reads +2.27 dB at 2 nA and -9.12 dB at
 200 nA at tt, with 3.1% THD at Q=1, and the closed loop settles to -1.07 dB at
